@@ -1,0 +1,20 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/rotatingtap.toml
+
+.PHONY: all test filter-tt clean
+all: cosim
+
+include rtl/Makefile.inc
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(SIGNOFF) run $(CONFIG)
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+filter-tt: all
+	$(SIGNOFF) sim $(CONFIG) filter --corner tt
+
+clean:
+	rm -rf build
