@@ -1,3 +1,11 @@
+.subckt rt_phases vdd vss clk en_read0 en_read1 en_read2 en_read3 en_read4 en_read5 en_samp0
++ en_samp1 en_samp2 en_samp3 en_samp4 en_samp5 en_chg0 en_chg1 en_chg2 en_chg3 en_chg4 en_dump0
++ en_dump1 en_dump2 en_dump3 en_dump4 en_rst en_out read_top0 read_top1 read_top2 read_top3
++ read_top4 read_top5 samp_top0 samp_top1 samp_top2 samp_top3 samp_top4 samp_top5 chg_top0 chg_top1
++ chg_top2 chg_top3 chg_top4 dump_top0 dump_top1 dump_top2 dump_top3 dump_top4 cfrst cfrstb bufrst
++ bufrstb samp sampb rdbk rdbkb ph1 ph1b ph2 ph2b
+
+* GATES
 .subckt rt_phases_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -32,13 +40,6 @@ cw y vss 2f
 x1 a b yb vdd vss rt_phases_nand
 x2 yb y vdd vss rt_phases_inv
 .ends rt_phases_and
-
-.subckt rt_phases vdd vss clk en_read0 en_read1 en_read2 en_read3 en_read4 en_read5 en_samp0
-+ en_samp1 en_samp2 en_samp3 en_samp4 en_samp5 en_chg0 en_chg1 en_chg2 en_chg3 en_chg4 en_dump0
-+ en_dump1 en_dump2 en_dump3 en_dump4 en_rst en_out read_top0 read_top1 read_top2 read_top3
-+ read_top4 read_top5 samp_top0 samp_top1 samp_top2 samp_top3 samp_top4 samp_top5 chg_top0 chg_top1
-+ chg_top2 chg_top3 chg_top4 dump_top0 dump_top1 dump_top2 dump_top3 dump_top4 cfrst cfrstb bufrst
-+ bufrstb samp sampb rdbk rdbkb ph1 ph1b ph2 ph2b
 
 * CLOCK BUFFER
 xck1 clk ckb0 vdd vss rt_phases_inv

@@ -1,0 +1,45 @@
+Design notes
+============
+
+Each failure met while designing, with its cause and the fix. Figures are from schematic runs of the named
+bench with ``signoff sim ... --corner C``.
+
+Phase generator
+---------------
+
+- The first non-overlap chains used long-channel stages of L = 2 um. Each stage drives the next one's large
+  gate, so the early lead came out at 3.5 ns and the gap at 8.5 ns at tt (1 ns and 3 ns were wanted). We went
+  to L = 1 um stages, two for the early lead and six for the gap. At tt the lead is 1.1 ns and the gap from a
+  main phase to the other early phase is 4.1 ns; at ss 1.6 and 5.9 ns, at ff 0.9 and 3.4 ns (scratch deck,
+  rt_phases alone).
+
+Switches
+--------
+
+- The Cf reset gate started at 2 um, the width of the fixed-level switches. The switch bench gave 5.9 ns at
+  ss against the 2 ns budget, because the gate discharges the whole 1.8 pF of Cf and the output end is at the
+  top of the swing. It is now 8 um on each device (1.0 ns at ss).
+
+Bias
+----
+
+- The PMOS mirror of the beta multiplier started at 8/2 and then 20/2. pfet_01v8 needs about 1.2 V of Vsg at
+  10 uA, so pb sat at 0.28 to 0.4 V and the K side came close to triode. It is now four 10/2 units a side.
+- A resistor across the core diode, tried to flatten the current over temperature, widened the spread (ss and
+  ff from 0.70 and 1.44 to 0.58 and 1.54 of typical), made the zero-current state stable, and let the start
+  node oscillate. It was dropped.
+- The start-up sense pull-up first had its gates at vss and took 0.10 to 0.28 uA, up to 2.8% of the
+  reference. Its gates are now on nb, with five devices in series: 0.15% at tt and 0.37% at ff.
+- Mirror units of L = 2 um moved their current by 4 to 4.6% from 0.6 V to 1.3 V at the OTA node. Units of
+  20/4 move it by 1.6 to 2.9%.
+- The reference current follows temperature over resistance, as a weak-inversion beta multiplier does: 7.0,
+  10.0 and 14.4 uA for a 10 uA target at ss, tt and ff. A weak-inversion input pair's gm moves only about
+  -10% and +14% across the same corners, so we left it.
+
+Sequencer build
+---------------
+
+- vlnggen names its library after the first source that ends in .v, so SystemVerilog sources gave a file
+  called ``.so``. The make rule builds in a clean folder and renames it.
+- vlnggen's shim gives the first net of a bracketed XSPICE list to the leftmost bit of a vector, so the cosim
+  wrapper declares ascending vectors and net n is bit n.

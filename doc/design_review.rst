@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was broken by reviewers who had only the specification and the plan, working concrete cases by
+hand. Each finding below keeps its failing case, the fix we took, and the run that covers it. A run marked
+"in CI" is part of ``signoff run``; "by hand" was run once outside CI and its result is in the design notes;
+"not built yet" stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 C, 1.62 V a common mode of 5/12 vdd leaves the lvt input pair's tail 50 to 100 mV, and an
+       input common mode 0.1 V low turns it off.
+     - high
+     - One common mode, vcm = vdd/3, for input, outputs and virtual grounds, which keeps the reset switch
+       across Cf. Input pairs in weak inversion, input common mode held to vcm +- 50 mV.
+     - Project row ``tail_room`` (loop bench, both amplifiers, every corner, at least 100 mV), in CI. Filter
+       runs at ss with the input common mode at vcm -50 mV and +50 mV, by hand.
+   * - R2
+     - Plain transmission gates at ss, -40 C, 1.62 V stop conducting near 0.75 V, inside the signal range.
+     - medium
+     - Only two gates a side carry signal (rt_sampler, lvt devices); every other switch selects a top plate
+       at vcm with a regular-VT NMOS.
+     - Project row ``switch_tau`` (switch bench, largest time constant of every switch kind with its plate
+       load, every corner, at most 2 ns), in CI.
+   * - R3
+     - A fs/20 record that starts with the tone holds pre-tone samples, so an ideal filter reads -0.6 to
+       -3.2 dB.
+     - high
+     - The tone runs from t = 0, with 6 fill frames before the 20 recorded.
+     - ``tests/test_post.py``: the ideal response of the exact stimulus reads -0.503 +- 0.001 dB with THD
+       under -100 dBc, and the same record without fill frames fails the gain window. In CI.
+   * - R4
+     - The margin at the largest tap hides the worst loads: Cf reset and the tap 0 read, and the buffer's
+       common-mode loop in reset.
+     - medium
+     - Each loop figure is the least over every phase configuration, at both lp values.
+     - Loop bench, rows ``buffer_pm``, ``buffer_cm_pm``, ``integrator_pm``, ``integrator_cm_pm``, in CI.
+   * - R5
+     - The SC CMFB control node has no DC path in .ac, so its level is set by leakage and the margin can read
+       high on a dead bias.
+     - medium
+     - The control voltage is taken from a short transient and imposed through a 1 GH inductor; a
+       configuration whose output common mode is more than 10 mV off gives no margin.
+     - Loop bench prints each configuration's output common mode. The planted fault
+       ``cmfb_point_offset`` moves the imposed point by 50 mV and must withhold the margin, in CI.
+   * - R6
+     - A start-up that never turns off, or one that fails on a slow ramp, passes a figure that only asks the
+       current to stop moving.
+     - medium
+     - startup_us is printed only if every ramp (100 ns, 10 us, 1 ms) settles within 5% of the running
+       point with the start-up branch under 1% of the reference.
+     - Row ``bias_startup`` and the planted fault ``startup_never_trips``, in CI.
+   * - R7
+     - With no enable for the slot 5 phi1 buffer reset, the buffer runs open loop every frame.
+     - medium
+     - The buffer reset is phi2 or (phi1 and en_out), made in rt_phases.
+     - Filter bench prints buffer_reset_mv (target under 10 mV), in CI. The logic bench check of en_out is
+       not built yet.
+   * - R8
+     - The CPU budget left out planted faults, the 2-core case and reltol 1e-4.
+     - high
+     - reltol 1e-4 in the filter bench, faults aimed at short benches, a budget per filter run.
+     - CPU times and the reltol comparison are in the README notes, by hand.
+   * - R9
+     - The noise estimate used loads the phases do not have and missed two terms.
+     - medium
+     - Cu = 150 fF, Ch = 0.75 pF, 1.5 pF a side on the integrator output in slot 5 phi1.
+     - Noise bench prints its seven terms with their loads and feedback factors, row ``noise_out``, in CI.
+   * - R10
+     - At ff, 105 C, 1.62 V the output cascode leaves saturation at the negative peak.
+     - medium
+     - Output stacks sized for 0.3 V at that crossing.
+     - Crossing runs, not built yet.
+   * - R11
+     - Hold droop at ff, 105 C over 20 us in lp is about 0.4 mV, and floating top plates make leakage depend
+       on the signal.
+     - medium
+     - Fixed-level switches are regular-VT NMOS.
+     - Row ``atten_fs3_lp`` at ff and fir_error_db in lp, in CI.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Leaving low-power mode with the clock raised at once runs slots 1 to 5 at 6 MHz on a quarter of the
+       current, and valid still rises in slot 5.
+     - medium
+     - The sequencer applies lp only at a frame boundary, holds valid low while the pin differs from the
+       applied mode, and after a change keeps it low for four frames and five fresh samples.
+     - Built in rtl/rt_sequencer.sv. The logic bench that checks it is not built yet.
+   * - S2
+     - A start-up that couples the supply edge kicks the core on a 10 us ramp but not on a 1 ms one, and
+       only the 10 us ramp had a limit.
+     - medium
+     - startup_us is withheld unless all three ramps settle to the running point with the start-up branch
+       off; its value is still the 10 us ramp's. The start-up senses the zero-current state at DC.
+     - Row ``bias_startup``, in CI.
