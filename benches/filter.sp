@@ -16,7 +16,7 @@
 .param tclk={lp > 0.5 ? 1/1.5e6 : 1/6e6}
 .param f20={1/(120*tclk)}
 .param f3={1/(18*tclk)}
-* The tone changes between x[24] and x[27] (about 159 and 177 clock periods in).
+* The tone changes between x[26] and x[27], taken 165 and 171 clock periods in.
 .param tswitch={168.5*tclk}
 .param tstop={236*tclk}
 
@@ -50,8 +50,11 @@ xdut vdd 0 inp inn outp outn vcm clk lpa r0 r1 r2 r3 r4 r5 s0 s1 s2 s3 s4 s5 c0 
 + rt_filter
 
 * NEXT STAGE
-* 0.5 pF a side sampled in slot 5 phi1, through its own NMOS switch.
-aload [dclk dout] dsload next_and
+* 0.5 pF a side sampled in slot 5 phi1, through its own NMOS switch. The switch waits 3 ns after the
+* clock rises, so it never glitches on at the start of slot 0, where en_out falls late and Cf is still reset.
+aclkd dclk dclkd next_delay
+.model next_delay d_buffer rise_delay=3n fall_delay=3n
+aload [dclk dclkd dout] dsload next_and
 .model next_and d_and rise_delay=0.3n fall_delay=0.3n
 aloadb [dsload] [sload] to_analog
 xmlp outp sload cnp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,5 +83,6 @@ let idd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
 wrdata filter.dat clk enout valid outp outn srcp srcn bufp bufn vdd idd
+rusage all
 .endc
 .end

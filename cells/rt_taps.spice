@@ -39,9 +39,9 @@ xmfnn sumn cfrst outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 xmfpn sumn cfrstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT LOAD
-* 1 pF a side on chip, with the 0.5 pF next stage, holds the integrator's own sampled noise at the output.
-xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 2 pF a side on chip, with the 0.5 pF next stage, holds the integrator's own sampled noise at the output.
+xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * WIRE ESTIMATES
 * Virtual grounds about 120 um along the tap tops, outputs 150 um to the pins.

@@ -43,3 +43,14 @@ Sequencer build
   called ``.so``. The make rule builds in a clean folder and renames it.
 - vlnggen's shim gives the first net of a bracketed XSPICE list to the leftmost bit of a vector, so the cosim
   wrapper declares ascending vectors and net n is bit n.
+
+Filter bench
+------------
+
+- The first tt run read -0.69 dB at fs/20, 0.19 dB under the ideal -0.503 dB. The buffer and the dumps
+  accounted for about 0.9% of it. The rest was a step of -1.34% of the last output, left on the integrator
+  at the start of slot 0. The bench's next-stage switch was the AND of the clock and en_out, and en_out
+  falls only about 0.7 ns after the rising edge that starts slot 0. So the switch closed for that time and
+  dumped its 0.5 pF, still holding the last output, onto an integrator whose Cf reset had not yet opened.
+  The next-stage switch now also waits for a copy of the clock delayed by 3 ns, so it closes only inside
+  slot 5.

@@ -1,0 +1,92 @@
+.subckt rt_ota vdd vss inp inn outp outn vcm ph1 ph1b ph2 ph2b ib
+
+* REFERENCE AND TAIL
+* Unit is w=6 l=0.6 per 10 uA; rt_bias sinks 10 uA (2.5 uA in lp) from ib, so every branch below scales 4:1 with it.
+xmd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one unit; Vsg of 0.4 to 0.8 V over the corners leaves the rt_bias mirror its headroom
+xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 10 units, 100 uA; Vdsat 0.13 to 0.23 V leaves 0.35 V room at ss cold
+
+* INPUT PAIR
+* Wells on the tail, so the pair has no body effect at ss cold.
+xm1 fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ near weak inversion at 50 uA, gm/Id about 12
+xm2 fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* FOLDING SINKS AND NMOS CASCODES
+xmsp fp cmg vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 100 uA at Vdsat 0.09 to 0.11 V for the 0.3 V output stack
+xmsn fn cmg vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmcnp outp vcn fp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 50 uA at Vdsat under 0.1 V; sets the folding pole
+xmcnn outn vcn fn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* PMOS SOURCES AND CASCODES
+xmtp pp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 5 units, 50 uA, also the slew current of each output
+xmtn pn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmcpp outp vcp pp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ keeps 0.5 V over Vdsat at vcm + 0.2 V, ff 1.62 V
+xmcpn outn vcp pn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* CASCODE BIAS
+* Both cascode gates come from ib alone. Feeding the vcp diode from vbn, which itself depends on vcp, leaves a second
+* operating point with no current.
+xmb1 vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one unit into the vcn diode
+xmncb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.5 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ long and narrow, so the folding nodes sit near 0.17 V
+xmb3 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.5 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ copy of the vcn diode, 10 uA out of the vcp diode
+xmpcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ puts the PMOS sources 0.26 to 0.41 V under vdd
+
+* CMFB REFERENCE
+* A one-unit copy of a folding branch gives vbn, the sink gate voltage at the nominal current with the same Vds.
+* The copy sink is 8% narrower than the current ratio, which centres the CMFB offset (tail mirror CLM and switch charge) over the corners.
+xmb2 pr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one unit, at the Vsd of the PMOS sources
+xmcpr vbn vcp pr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fifth of a PMOS cascode
+xmcr vbn vcn fr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fifth of an NMOS cascode
+xmsr fr vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ tenth of a sink, less 8%
+
+* SWITCHED-CAPACITOR CMFB
+* Cc senses the outputs continuously; Cs takes vcm - vbn in phi1 and is laid across Cc in phi2.
+* The loop bench breaks the CMFB loop at xrcm, so the sink gates must be reached through it alone.
+xrcm cmc cmg vss sky130_fd_pr__res_high_po w=10 l=1  $ about 75 Ohm, a pole near 4 GHz with the sink gates
+xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ Cc, 100 fF: CMFB gain against the sink gates without loading the outputs
+xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsp sap sbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ Cs, 50 fF: half of Cc, so each phi2 removes about a third of the CMFB error
+xcsn san sbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* CMFB SWITCHES
+* Minimum gates keep the charge on cmc small; every plate swings at most 0.86 V, where the pair still conducts.
+xs1apn sap ph1 vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1app sap ph1b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bpn sbp ph1 vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1bpp sbp ph1b vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2apn sap ph2 outp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2app sap ph2b outp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpn sbp ph2 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2bpp sbp ph2b cmc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1ann san ph1 vcm vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1anp san ph1b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bnn sbn ph1 vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1bnp sbn ph1b vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2ann san ph2 outn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2anp san ph2b outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnn sbn ph2 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2bnp sbn ph2b cmc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE ESTIMATES
+* Floorplan about 60 x 80 um: outputs 60 um, bias lines 40 um, folding and tail nodes 30 um.
+cw_ib ib vss 3f
+cw_tail tail vss 4.5f
+cw_fp fp vss 4.5f
+cw_fn fn vss 4.5f
+cw_outp outp vss 9f
+cw_outn outn vss 9f
+cw_pp pp vss 3f
+cw_pn pn vss 3f
+cw_vcn vcn vss 6f
+cw_vcp vcp vss 6f
+cw_vbn vbn vss 6f
+cw_fr fr vss 2f
+cw_pr pr vss 2f
+cw_cmc cmc vss 6f
+cw_cmg cmg vss 4.5f
+cw_sap sap vss 2f
+cw_sbp sbp vss 2f
+cw_san san vss 2f
+cw_sbn sbn vss 2f
+cw_inp inp vss 4.5f
+cw_inn inn vss 4.5f
+.ends rt_ota

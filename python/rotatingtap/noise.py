@@ -1,0 +1,209 @@
+import math
+import re
+
+BOLTZMANN = 1.380649e-23
+
+# The kit's nominal cap_mim_m3_1 area density, with 0.15 um added to each side.
+MIM_DENSITY = 2e-15
+MIM_EDGE = 0.15
+
+MIM_CELL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def kt(temp_c):
+    return BOLTZMANN * (temp_c + 273.15)
+
+
+def mim_capacitance(w, l):
+    if w <= 0 or l <= 0:
+        raise ValueError(f"cap_mim_m3_1 of {w} x {l} um has no area")
+    return MIM_DENSITY * (w + MIM_EDGE) * (l + MIM_EDGE)
+
+
+# DESIGN VALUES
+UNIT = mim_capacitance(8.5, 8.5)
+TAP_UNITS = (1, 3, 4, 3, 1)
+DESIGN = {
+    "ch": mim_capacitance(19.2, 19.2),
+    "taps": tuple(units * UNIT for units in TAP_UNITS),
+    "cf": 12 * UNIT,
+    "load": mim_capacitance(31.5, 31.5),
+}
+
+
+# NETLIST
+def _subcircuits(text):
+    cells = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            cells[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            cells[name].append(words)
+    return cells
+
+
+def _mim_instances(lines):
+    found = {}
+    for words in lines:
+        if not words[0].lower().startswith("x") or MIM_CELL not in [w.lower() for w in words]:
+            continue
+        size = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        try:
+            found[words[0].lower()] = mim_capacitance(float(size["w"]), float(size["l"]))
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"cap_mim_m3_1 instance {words[0]} has no readable w and l") from error
+    return found
+
+
+def _sum_by(instances, pattern):
+    sides = {"p": 0.0, "n": 0.0}
+    groups = {}
+    for name, value in instances.items():
+        match = re.fullmatch(pattern, name)
+        if match:
+            key = match.groupdict().get("index")
+            groups.setdefault(key, dict(sides))[match["side"]] += value
+    return groups
+
+
+def read_capacitors(text):
+    """Ch, tap, Cf and output-load capacitors a side, as (p, n) pairs, from the cells' SPICE."""
+    cells = _subcircuits(text)
+    missing = [cell for cell in ("rt_holdbank", "rt_array", "rt_taps") if cell not in cells]
+    if missing:
+        raise ValueError(f"the netlist has no {', '.join(missing)}")
+    hold = _sum_by(_mim_instances(cells["rt_holdbank"]), r"xch(?P<index>\d)(?P<side>[pn])")
+    array = _mim_instances(cells["rt_array"])
+    taps = _sum_by(array, r"xc(?P<index>\d)(?P<side>[pn])\d+")
+    cf = _sum_by(array, r"xcf(?P<side>[pn])\d+")
+    load = _sum_by(_mim_instances(cells["rt_taps"]), r"xcl(?P<side>[pn])")
+    if sorted(hold) != [str(k) for k in range(6)]:
+        raise ValueError(f"rt_holdbank has hold capacitors for pairs {sorted(hold)}, not 0 to 5")
+    if sorted(taps) != [str(k) for k in range(5)]:
+        raise ValueError(f"rt_array has taps {sorted(taps)}, not 0 to 4")
+    if None not in cf or None not in load:
+        raise ValueError("the netlist has no Cf units (xcfp, xcfn) or no output load (xclp, xcln)")
+    pairs = [(hold[k]["p"], hold[k]["n"]) for k in sorted(hold)]
+    return {
+        "ch": (min(p for p, _ in pairs), min(n for _, n in pairs)),
+        "taps": tuple((taps[str(k)]["p"], taps[str(k)]["n"]) for k in range(5)),
+        "cf": (cf[None]["p"], cf[None]["n"]),
+        "load": (load[None]["p"], load[None]["n"]),
+    }
+
+
+def read_wire(text, cell, name):
+    """Value in F of a plain wire-estimate capacitor of one cell."""
+    for words in _subcircuits(text).get(cell.lower(), []):
+        if words[0].lower() == name.lower() and len(words) >= 4:
+            return spice_number(words[3])
+    raise ValueError(f"{cell} has no capacitor {name}")
+
+
+def spice_number(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not match:
+        raise ValueError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def worst_side(pair):
+    """The smaller capacitor of a (p, n) pair, which sets the larger kT/C."""
+    p, n = pair
+    return min(p, n)
+
+
+def check_design(caps, tolerance=0.02):
+    """Fail when a netlist capacitor is more than the tolerance away from its design value."""
+    expected = {"ch": [DESIGN["ch"]], "taps": list(DESIGN["taps"]), "cf": [DESIGN["cf"]],
+                "load": [DESIGN["load"]]}
+    for key, values in expected.items():
+        found = [caps[key]] if key != "taps" else list(caps[key])
+        for index, (design, pair) in enumerate(zip(values, found)):
+            for side, value in zip("pn", pair):
+                if abs(value - design) > tolerance * design:
+                    label = f"tap {index}" if key == "taps" else key
+                    raise ValueError(f"{label} {side} side is {value * 1e15:.1f} fF in the netlist "
+                                     f"against {design * 1e15:.1f} fF by design")
+
+
+# TERMS
+# Each term is a differential output variance in V^2.
+def hold_sampling(ch, taps, cf, temp_c):
+    weights = sum((c / cf) ** 2 for c in taps)
+    return 2 * kt(temp_c) / ch * weights
+
+
+def tap_charge_dump(cf, temp_c):
+    return 4 * kt(temp_c) / cf
+
+
+def cf_reset(cf, temp_c):
+    return 2 * kt(temp_c) / cf
+
+
+def buffer_ota(taps, cf, read_variances):
+    _check_count(read_variances, taps)
+    return sum((c / cf) ** 2 * v for c, v in zip(taps, read_variances))
+
+
+def integrator_frozen(taps, cf, cin, dump_variances):
+    """Share of each dump's integrator output noise that stays on Cf when the tap opens."""
+    _check_count(dump_variances, taps)
+    return sum((c / (cf + c + cin)) ** 2 * v for c, v in zip(taps, dump_variances))
+
+
+def buffer_reset(taps, cf, ch, cin, temp_c):
+    """kT/C of the buffer input reset, moved onto the output of every read by the flip-around."""
+    per_read = 2 * kt(temp_c) * cin / ch ** 2
+    return sum((c / cf) ** 2 for c in taps) * per_read
+
+
+def worst(contributions):
+    """Index of the largest contribution."""
+    if not contributions:
+        raise ValueError("no contributions to choose from")
+    return max(range(len(contributions)), key=lambda k: contributions[k])
+
+
+def total(variances):
+    return math.sqrt(sum(variances))
+
+
+def _check_count(variances, taps):
+    if len(variances) != len(taps):
+        raise ValueError(f"{len(variances)} noise values for {len(taps)} taps")
+    for value in variances:
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"noise variance {value} is not a finite positive number")
+
+
+# SIMULATOR OUTPUT
+def parse_figures(text, names):
+    """The 'name = number' values that ngspice printed, for every name asked for."""
+    if not text.strip():
+        raise ValueError("the ngspice output is empty")
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match and match[1] in names:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError as error:
+                raise ValueError(f"{match[1]} = {match[2]} is not a number") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"ngspice printed no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise ValueError(f"ngspice printed a value that is not finite for {', '.join(bad)}")
+    return values
