@@ -40,8 +40,8 @@ aout [dr0 dr1 dr2 dr3 dr4 dr5 ds0 ds1 ds2 ds3 ds4 ds5 dc0 dc1 dc2 dc3 dc4 dd0 dd
 
 * INPUT
 * 0.8 Vppd at fs/20 from t = 0, then at fs/3; 1 kOhm a side, on the filter's own vcm.
-bsrcp srcp 0 v = v(vcm) + vicm_offset + 0.2*(time < tswitch ? sin(2*pi*f20*time) : sin(2*pi*f3*(time - tswitch)))
-bsrcn srcn 0 v = v(vcm) + vicm_offset - 0.2*(time < tswitch ? sin(2*pi*f20*time) : sin(2*pi*f3*(time - tswitch)))
+bsrcp srcp 0 v = v(vcm) + {vicm_offset} + 0.2*(time < tswitch ? sin(2*pi*f20*time) : sin(2*pi*f3*(time - tswitch)))
+bsrcn srcn 0 v = v(vcm) + {vicm_offset} - 0.2*(time < tswitch ? sin(2*pi*f20*time) : sin(2*pi*f3*(time - tswitch)))
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
 

@@ -44,6 +44,40 @@ Sequencer build
 - vlnggen's shim gives the first net of a bracketed XSPICE list to the leftmost bit of a vector, so the cosim
   wrapper declares ascending vectors and net n is bit n.
 
+Amplifier
+---------
+
+- The vcp cascode diode was first fed from vbn, which itself depends on vcp, so the local bias had a second
+  operating point with no current and every operating point needed gmin stepping. vcp is now fed from a copy
+  of the vcn diode, and the amplifier alone converges in 7 iterations.
+- The replica branch that sets vbn for the CMFB left the output common mode 11.4 mV off at ff with lp = 1,
+  which withholds the loop margins. The replica sink is 8% narrower than the current ratio, which centres the
+  offset over the corners (at most 6.3 mV, ff with lp = 1).
+- The first common-mode loop break held the folding nodes at AC ground and read 5 to 10 degrees optimistic.
+  The loop is now broken in a 75 Ohm poly resistor between the CMFB capacitor node and the sink gates, with
+  the series voltage replaced by its equivalent current; against an ideal split in a scratch deck the two
+  agreed to 0.05 degrees at crossover.
+- The kit reports the poly resistor without its temperature coefficient, which gave wrong CM margins at ff in
+  phi2. The loop bench corrects with a reference copy of that resistor.
+- Loop bench transients first stopped with "timestep too small": ngspice switch elements in DC paths, 1 GH
+  inductors carrying DC with floating inner nodes, and static amplifiers following the clocked copy. Each was
+  replaced (resistors changed with alter, series resistors opened during the transient, unpowered copies).
+
+Noise
+-----
+
+- The first noise estimate was 306 uVrms at tt against the specification's 300. The white-noise excess
+  factor of the amplifier is about 7 rather than the 2.5 of the plan, because the 100 uA folding sinks have
+  more than twice the input pair's gm and the switches in the loop add their own noise. This is the row's
+  record of attempts:
+
+  1. Long-channel sinks (L = 1 um) with a 140 uA tail cut the noise power by about 40% in a scratch run, but
+     put the output stack at about 0.34 V at ff, 105 C, 1.62 V, over the 0.3 V budget. Dropped.
+  2. The on-chip integrator output load went from 1 pF to 2 pF a side. The integrator's own output term fell
+     from 206 to about 160 uVrms and its frozen dump term from 83 to 69 uVrms, and the estimate is 288 uVrms
+     at tt (noise bench, ``signoff sim ... noise --corner tt``). The plan's own target of 240 uVrms is not
+     met; the buffer term (165 uVrms, tap 2 read) is now the largest.
+
 Filter bench
 ------------
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was broken by reviewers who had only the specification and the plan, working concrete cases by
-hand. Each finding below keeps its failing case, the fix we took, and the run that covers it. A run marked
-"in CI" is part of ``signoff run``; "by hand" was run once outside CI and its result is in the design notes;
-"not built yet" stands in ``signoff/pending``.
+The plan was reviewed before design against the specification alone, by working concrete cases through it
+and recomputing its budgets. Each finding below keeps its failing case, the fix we took, and the run that
+covers it. A run marked "in CI" is part of ``signoff run``; "outside CI" was run once with ``signoff sim`` and
+its result is in the README notes; "not built yet" stands in ``signoff/pending``.
 
 First review
 ------------
@@ -25,7 +25,8 @@ First review
      - One common mode, vcm = vdd/3, for input, outputs and virtual grounds, which keeps the reset switch
        across Cf. Input pairs in weak inversion, input common mode held to vcm +- 50 mV.
      - Project row ``tail_room`` (loop bench, both amplifiers, every corner, at least 100 mV), in CI. Filter
-       runs at ss with the input common mode at vcm -50 mV and +50 mV, by hand.
+       runs at ss with the input common mode at vcm -50 mV and +50 mV, outside CI: -0.580 dB at fs/20 and
+       75.0 dB at fs/3 in both (README notes).
    * - R2
      - Plain transmission gates at ss, -40 C, 1.62 V stop conducting near 0.75 V, inside the signal range.
      - medium
@@ -71,7 +72,7 @@ First review
      - The CPU budget left out planted faults, the 2-core case and reltol 1e-4.
      - high
      - reltol 1e-4 in the filter bench, faults aimed at short benches, a budget per filter run.
-     - CPU times and the reltol comparison are in the README notes, by hand.
+     - CPU times and the reltol comparison are in the README notes, outside CI.
    * - R9
      - The noise estimate used loads the phases do not have and missed two terms.
      - medium

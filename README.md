@@ -26,7 +26,49 @@ enter the coefficients.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists, with junction areas and estimated wire loads, in the
+`signoff run signoff/rotatingtap.toml` that `make test` makes (its table, `build/signoff/rotatingtap/spec/table.md`,
+copied here as that run printed it). The run's verdict is SIGNOFF OPEN: every row that is not measured stands in
+`signoff/pending`. The unit array is not drawn yet, so the rows that the specification sets on the extracted
+array are judged here on its schematic. No figure comes from the model or from an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.60075 | dB | ff | -0.60075 | -0.58046 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 74.961 | dB | ss | 74.961 | 77.2 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 75.939 | dB | ss lp=1 | 75.939 | 77.018 | met on the schematic |
+| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 69.871 | dB | tt sample 5 | 69.871 | 84.607 | met on the schematic |
+| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -77.843 | dBc | ff | -84.55 | -77.843 | met on the schematic |
+| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 288.32 | uVrms | tt | 288.32 | 288.32 | met on the schematic |
+| Supply power, fast mode (1 MS/s) | at most 4 | 0.92492 | mW | tt | 0.92492 | 0.92492 | met on the schematic |
+| Supply power, low-power mode (250 kS/s) | at most 1.1 | 0.29202 | mW | tt lp=1 | 0.29202 | 0.29202 | met on the schematic |
+| Stretch: attenuation at fs/3 at typical | at least 50 | 77.109 | dB | tt | 77.109 | 77.109 | met on the schematic (stretch) |
+| Stretch: THD at fs/20 | at most -70 | -77.843 | dBc | ff | -84.55 | -77.843 | met on the schematic (stretch) |
+| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -40.77 | dB | tt | -40.77 | -40.77 | met on the schematic |
+| Output samples against the ideal five-tap response, every corner | at most -30 | -39.048 | dB | ff | -41.052 | -39.048 | met on the schematic |
+| Readout buffer differential loop phase margin, least over its phase configurations | at least 60 | 76.921 | deg | tt lp=1 | 76.921 | 79.37 | met on the schematic |
+| Readout buffer common-mode loop phase margin, least over its phase configurations | at least 45 | 53.744 | deg | ss lp=1 | 53.744 | 60.366 | met on the schematic |
+| Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 86.427 | deg | ff lp=1 | 86.427 | 87.252 | met on the schematic |
+| Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 79.625 | deg | ss lp=0 | 79.625 | 86.185 | met on the schematic |
+| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5167 | us | ss | 6.0082 | 8.5167 | met on the schematic |
+| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 |  | dB |  |  |  | not measured |
+| Self-checking sequencer bench around the model, mismatched samples | at most 0 |  |  |  |  |  | not measured |
+| Output samples compared by the self-checking bench | at least 60 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routed sequencer: DRC, antenna and unrouted violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Input pair tail headroom, least of both amplifiers | at least 100 | 413.35 | mV | ss | 413.35 | 866.35 | met on the schematic |
+| Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 0.51738 | 1.1932 | met on the schematic |
+
+The mismatch row ran eight fixed-seed samples at tt in fast mode. The noise figure is an estimate from .noise
+of each phase configuration plus the sampled kT/C terms, since ngspice has no periodic noise analysis.
+
+## Documents
+
+- `doc/datasheet.rst`: characteristics per corner and mode, and the main plots.
+- `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 
 ## Blocks
 
@@ -72,4 +114,20 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
-NOTES
+- CPU time of a filter run. The first tt fast-mode run, which shared the 8 cores with at most three
+  other runs, took about 16 minutes. In the signoff run above, where up to twelve ngspice runs shared the
+  8 cores, ngspice gave 1715 s of elapsed time for tt fast mode (290,138 timepoints) and 2019 s for tt
+  low-power mode (408,874 timepoints). That is over the plan's budget of 9 CPU minutes a run. The signoff
+  run took 58 minutes of wall time and 336 CPU minutes in all, so on a 2-core machine it would take about
+  170 minutes, over CI's 120-minute limit. CI under `taskset -c 0,1` was not run in this landing.
+- Integration accuracy. THD at fs/20 at tt is -83.31 dBc at reltol 1e-4 (the signoff run above) and
+  -83.35 dBc at reltol 1e-5 (`signoff sim signoff/rotatingtap.toml filter --corner tt --at lp=0 --samples 0`
+  on a copy whose filter deck had only its reltol changed), 0.04 dB apart. The 1e-5 run took 3000 s and
+  568,882 timepoints.
+- Input common mode. At ss, -40 C, 1.62 V with the input common mode 50 mV under and over vcm
+  (`signoff sim ... filter --corner ss --at lp=0 --at vicm_offset=-0.05,0.05 --samples 0`), the filter gave
+  -0.580 and -0.580 dB at fs/20, THD -84.1 and -84.9 dBc, 75.0 and 75.0 dB at fs/3, and fir_error_db
+  -41.05 and -41.05 dB.
+- The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
+  not counted.
+- CI_WALL
