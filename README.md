@@ -114,12 +114,14 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
-- CPU time of a filter run. The first tt fast-mode run, which shared the 8 cores with at most three
-  other runs, took about 16 minutes. In the signoff run above, where up to twelve ngspice runs shared the
-  8 cores, ngspice gave 1715 s of elapsed time for tt fast mode (290,138 timepoints) and 2019 s for tt
-  low-power mode (408,874 timepoints). That is over the plan's budget of 9 CPU minutes a run. The signoff
-  run took 58 minutes of wall time and 336 CPU minutes in all, so on a 2-core machine it would take about
-  170 minutes, over CI's 120-minute limit. CI under `taskset -c 0,1` was not run in this landing.
+- CPU time of a filter run. In the CI run of the next note, with eight filter runs at a time on the 8 cores, ngspice gave
+  1200 s of elapsed time for tt fast mode and 1513 s for tt low-power mode (the longest run was ss low-power
+  mode, 1560 s). A tt fast-mode run that shared the cores with at most three others took about 16 minutes.
+  Either way a run costs more than the plan's budget of 9 CPU minutes.
+- CI wall time. `bash .ci/run` in a fresh clone beside the shared folder, with an empty HOME, took 2533 s
+  (42 minutes) on this machine's 8 cores and ended in SIGNOFF OPEN with the table above. Its fourteen filter
+  runs add up to about 300 minutes of ngspice time, so on 2 cores CI would take about 150 minutes, over CI's
+  120-minute limit. CI under `taskset -c 0,1` was not run in this landing.
 - Integration accuracy. THD at fs/20 at tt is -83.31 dBc at reltol 1e-4 (the signoff run above) and
   -83.35 dBc at reltol 1e-5 (`signoff sim signoff/rotatingtap.toml filter --corner tt --at lp=0 --samples 0`
   on a copy whose filter deck had only its reltol changed), 0.04 dB apart. The 1e-5 run took 3000 s and
@@ -130,4 +132,3 @@ everything that failed stands in `signoff/pending`, with its reason.
   -41.05 and -41.05 dB.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
-- CI_WALL
