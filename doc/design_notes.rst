@@ -23,6 +23,8 @@ Switches
 Bias
 ----
 
+Figures in this section are from the startup bench on the schematic (earlier designs in scratch copies of it).
+
 - The PMOS mirror of the beta multiplier started at 8/2 and then 20/2. pfet_01v8 needs about 1.2 V of Vsg at
   10 uA, so pb sat at 0.28 to 0.4 V and the K side came close to triode. It is now four 10/2 units a side.
 - A resistor across the core diode, tried to flatten the current over temperature, widened the spread (ss and
@@ -46,6 +48,8 @@ Sequencer build
 
 Amplifier
 ---------
+
+Figures in this section are from the loop bench on the schematic (earlier designs in scratch copies of it).
 
 - The vcp cascode diode was first fed from vbn, which itself depends on vcp, so the local bias had a second
   operating point with no current and every operating point needed gmin stepping. vcp is now fed from a copy
