@@ -3,9 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rotatingtap.toml
 
 .PHONY: all test filter-tt clean
-all: cosim
+all: cosim layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -1,6 +1,7 @@
 .subckt rt_array tp0 tp1 tp2 tp3 tp4 tn0 tn1 tn2 tn3 tn4 bp bn fip fop fin fon vss
 * Unit capacitors, 150 fF each (8.5 x 8.5 um). One instance a unit, so mismatch draws one value a unit.
 * The top plate (c0) of a tap unit is on its switched top node, the bottom plate (c1) on the buffer output.
+* No wire estimates: the drawn array (layout/rt_array.py) gives its wiring on extraction.
 
 * TAPS, P SIDE
 xc0p0 tp0 bp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -60,22 +61,4 @@ xcfn9 fin fon sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcfn10 fin fon sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcfn11 fin fon sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
-* WIRE ESTIMATES
-* Tap tops run about 30 um across the array, the common bottoms and Cf plates about 120 um.
-cw_tp0 tp0 vss 5f
-cw_tp1 tp1 vss 5f
-cw_tp2 tp2 vss 5f
-cw_tp3 tp3 vss 5f
-cw_tp4 tp4 vss 5f
-cw_tn0 tn0 vss 5f
-cw_tn1 tn1 vss 5f
-cw_tn2 tn2 vss 5f
-cw_tn3 tn3 vss 5f
-cw_tn4 tn4 vss 5f
-cw_bp bp vss 18f
-cw_bn bn vss 18f
-cw_fip fip vss 18f
-cw_fop fop vss 18f
-cw_fin fin vss 18f
-cw_fon fon vss 18f
 .ends rt_array
