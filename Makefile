@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rotatingtap.toml
+ARRAY_CONFIG := signoff/rt_array.toml
 
 .PHONY: all test filter-tt clean
 all: cosim
@@ -10,6 +11,7 @@ include rtl/Makefile.inc
 test: all
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from rotatingtap import noise  # noqa: E402
+from rotatingtap import array, ngspice, noise  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "noise_configs.sp"
 READS = [f"read{k}" for k in range(5)]
@@ -23,24 +22,12 @@ def fail(message):
     sys.exit(1)
 
 
-def capacitors(netlist):
+def capacitors(netlist, measured):
     caps = noise.read_capacitors(netlist)
+    caps["taps"] = measured.taps
+    caps["cf"] = measured.cf
     noise.check_design(caps)
     return caps
-
-
-def run_configs(template, header, netlist, workdir):
-    deck = workdir / "noise_configs.sp"
-    deck.write_text(template.replace("{header}", header).replace("{netlist}", netlist))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / "noise_configs.log").write_text(log)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {workdir / 'noise_configs.log'}")
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|timestep too small", line, re.I)]
-    if errors:
-        fail(f"ngspice reported: {errors[0].strip()}")
-    return log
 
 
 def main():
@@ -60,18 +47,26 @@ def main():
              f"the bench's cell list must hold {', '.join(CELLS)}")
 
     # CAPACITORS
-    caps = capacitors(netlist)
+    try:
+        measured = array.measure(header, netlist_path, workdir)
+        caps = capacitors(netlist, measured)
+    except (ngspice.SimulationError, ValueError) as error:
+        fail(f"array capacitances: {error}")
     ch = noise.worst_side(caps["ch"])
     taps = [noise.worst_side(pair) for pair in caps["taps"]]
     cf = noise.worst_side(caps["cf"])
     load = noise.worst_side(caps["load"])
     next_stage = noise.spice_number(re.search(r"^cnextp\s+\S+\s+\S+\s+(\S+)", template, re.M)[1])
     buffer_wires = noise.read_wire(netlist, "rt_holdbank", "cw_topp") + noise.read_wire(netlist, "rt_ota", "cw_inn")
-    integrator_wires = (noise.read_wire(netlist, "rt_array", "cw_fip") + noise.read_wire(netlist, "rt_taps", "cw_sump")
+    integrator_wires = (noise.worst_parasitic(measured.input) + noise.read_wire(netlist, "rt_taps", "cw_sump")
                         + noise.read_wire(netlist, "rt_ota", "cw_inn"))
 
     # SIMULATION
-    log = run_configs(template, header, netlist_path, workdir)
+    try:
+        log = ngspice.run(template.replace("{header}", header).replace("{netlist}", netlist_path),
+                          "noise_configs", workdir)
+    except ngspice.SimulationError as error:
+        fail(str(error))
     names = ["cmfb_point_v"] + [f"{c}_{q}" for c in CONFIGS for q in ("noise_v", "ocm_mv", "cgg_f")]
     values = noise.parse_figures(log, names)
     for config in CONFIGS:
@@ -113,12 +108,14 @@ def main():
           "phase configuration, because ngspice has no periodic noise analysis")
     print(f"note: buffer worst tap {worst_read}, integrator worst dump {worst_dump}; "
           f"loads in pF and feedback factors from the netlist capacitors and the input pair cgg")
+    print("note: tap, Cf and integrator-input capacitances are the array deck's .ac measurement of rt_array")
     print(f"out_uvrms = {noise.total([t[1] for t in terms]) * 1e6:.2f}")
     for name, variance, capacitance, beta in terms:
         print(f"{name}_uvrms = {math.sqrt(variance) * 1e6:.2f}")
         print(f"{name}_load_pf = {capacitance * 1e12:.4f}")
         print(f"{name}_beta = {beta:.4f}")
     print(f"noise_cmfb_point_v = {values['cmfb_point_v']:.6f}")
+    print(f"noise_array_input_ff = {noise.worst_parasitic(measured.input) * 1e15:.4f}")
 
 
 if __name__ == "__main__":

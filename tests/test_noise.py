@@ -69,9 +69,6 @@ CELLS = """
 .subckt rt_holdbank a b
 {hold}
 .ends rt_holdbank
-.subckt rt_array a b
-{array}
-.ends rt_array
 .subckt rt_taps a b
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -83,34 +80,42 @@ cw_sump sump vss 18f
 def netlist(ch_width=19.2):
     hold = "\n".join(f"xch{k}{s} h{k}{s} bus{s} sky130_fd_pr__cap_mim_m3_1 w={ch_width} l=19.2"
                      for k in range(6) for s in "pn")
-    units = []
-    for tap, count in enumerate((1, 3, 4, 3, 1)):
-        for side in "pn":
-            units += [f"xc{tap}{side}{u} t{tap}{side} b{side} sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5"
-                      for u in range(count)]
-    for side in "pn":
-        units += [f"xcf{side}{u} fi{side} fo{side} sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5" for u in range(12)]
-    return CELLS.format(hold=hold, array="\n".join(units))
+    return CELLS.format(hold=hold)
+
+
+def with_array(caps, taps=noise.DESIGN["taps"], cf=noise.DESIGN["cf"]):
+    return caps | {"taps": tuple((c, c) for c in taps), "cf": (cf, cf)}
 
 
 def test_read_capacitors_from_cells():
     caps = noise.read_capacitors(netlist())
-    assert caps["taps"][2][0] == pytest.approx(4 * noise.UNIT)
-    assert caps["cf"][1] == pytest.approx(12 * noise.UNIT)
     assert caps["ch"][0] == pytest.approx(noise.mim_capacitance(19.2, 19.2))
-    noise.check_design(caps)
+    assert caps["load"][1] == pytest.approx(noise.mim_capacitance(31.5, 31.5))
+    noise.check_design(with_array(caps))
     assert noise.read_wire(netlist(), "rt_taps", "cw_sump") == pytest.approx(18e-15)
 
 
 def test_capacitor_that_disagrees_with_design_fails():
     caps = noise.read_capacitors(netlist(ch_width=12))
     with pytest.raises(ValueError, match="ch p side"):
-        noise.check_design(caps)
+        noise.check_design(with_array(caps))
+
+
+def test_measured_tap_that_disagrees_with_design_fails():
+    taps = list(noise.DESIGN["taps"])
+    taps[3] *= 2
+    with pytest.raises(ValueError, match="tap 3 p side"):
+        noise.check_design(with_array(noise.read_capacitors(netlist()), taps=taps))
 
 
 def test_missing_cell_fails():
     with pytest.raises(ValueError, match="no rt_holdbank"):
         noise.read_capacitors(".subckt rt_ota a b\n.ends rt_ota\n")
+
+
+@pytest.mark.parametrize("pair, expected", [((18e-15, 25e-15), 25e-15), ((25e-15, 18e-15), 25e-15)])
+def test_worst_parasitic_is_larger_in_either_order(pair, expected):
+    assert noise.worst_parasitic(pair) == expected
 
 
 # SIMULATOR OUTPUT

@@ -21,7 +21,8 @@ def mim_capacitance(w, l):
 
 
 # DESIGN VALUES
-UNIT = mim_capacitance(8.5, 8.5)
+UNIT_SIDE = 8.5
+UNIT = mim_capacitance(UNIT_SIDE, UNIT_SIDE)
 TAP_UNITS = (1, 3, 4, 3, 1)
 DESIGN = {
     "ch": mim_capacitance(19.2, 19.2),
@@ -75,27 +76,20 @@ def _sum_by(instances, pattern):
 
 
 def read_capacitors(text):
-    """Ch, tap, Cf and output-load capacitors a side, as (p, n) pairs, from the cells' SPICE."""
+    """Ch and output-load capacitors a side, as (p, n) pairs, from the cells' SPICE."""
     cells = _subcircuits(text)
-    missing = [cell for cell in ("rt_holdbank", "rt_array", "rt_taps") if cell not in cells]
+    missing = [cell for cell in ("rt_holdbank", "rt_taps") if cell not in cells]
     if missing:
         raise ValueError(f"the netlist has no {', '.join(missing)}")
     hold = _sum_by(_mim_instances(cells["rt_holdbank"]), r"xch(?P<index>\d)(?P<side>[pn])")
-    array = _mim_instances(cells["rt_array"])
-    taps = _sum_by(array, r"xc(?P<index>\d)(?P<side>[pn])\d+")
-    cf = _sum_by(array, r"xcf(?P<side>[pn])\d+")
     load = _sum_by(_mim_instances(cells["rt_taps"]), r"xcl(?P<side>[pn])")
     if sorted(hold) != [str(k) for k in range(6)]:
         raise ValueError(f"rt_holdbank has hold capacitors for pairs {sorted(hold)}, not 0 to 5")
-    if sorted(taps) != [str(k) for k in range(5)]:
-        raise ValueError(f"rt_array has taps {sorted(taps)}, not 0 to 4")
-    if None not in cf or None not in load:
-        raise ValueError("the netlist has no Cf units (xcfp, xcfn) or no output load (xclp, xcln)")
+    if None not in load:
+        raise ValueError("the netlist has no output load (xclp, xcln)")
     pairs = [(hold[k]["p"], hold[k]["n"]) for k in sorted(hold)]
     return {
         "ch": (min(p for p, _ in pairs), min(n for _, n in pairs)),
-        "taps": tuple((taps[str(k)]["p"], taps[str(k)]["n"]) for k in range(5)),
-        "cf": (cf[None]["p"], cf[None]["n"]),
         "load": (load[None]["p"], load[None]["n"]),
     }
 
@@ -120,6 +114,12 @@ def worst_side(pair):
     """The smaller capacitor of a (p, n) pair, which sets the larger kT/C."""
     p, n = pair
     return min(p, n)
+
+
+def worst_parasitic(pair):
+    """The larger parasitic of a (p, n) pair, which sets the smaller feedback factor."""
+    p, n = pair
+    return max(p, n)
 
 
 def check_design(caps, tolerance=0.02):

@@ -101,7 +101,7 @@ of each phase configuration plus the sampled kT/C terms, since ngspice has no pe
 Two commands, from the repository root:
 
     make filter-tt      # builds the sequencer model and simulates the filter at tt, printing its figures
-    make test           # the Python tests, then signoff run on signoff/rotatingtap.toml, then signoff/pending
+    make test           # the Python tests, then signoff run on each configuration, then signoff/pending
 
 `make test` is the test command that CI runs (`.ci/run` installs what it needs first).
 
@@ -130,5 +130,18 @@ everything that failed stands in `signoff/pending`, with its reason.
   (`signoff sim ... filter --corner ss --at lp=0 --at vicm_offset=-0.05,0.05 --samples 0`), the filter gave
   -0.580 and -0.580 dB at fs/20, THD -84.1 and -84.9 dBc, 75.0 and 75.0 dB at fs/3, and fir_error_db
   -41.05 and -41.05 dB.
+- Capacitor array. The array bench measures the tap and Cf capacitances of rt_array a side by .ac currents
+  and builds the differential weights from them. On the schematic (`signoff sim signoff/rt_array.toml array
+  --corner C --samples 0`) the notch is below the printed resolution at tt, ss and ff, so `atten_db` reads
+  its lower bound of 179.5 dB, and Cf is 1795.7, 2046.5 and 1563.3 fF. The capacitor-only mismatch run
+  (`--corner tt --samples 64`) gives a standard deviation of Re and Im of H(fs/3)/H(DC) of 1.214 and 1.023
+  times the predicted sigma_u/sqrt(48), with sigma_u = 5.43e-4 from the kit. Two other draws of 64 samples
+  (`--seed 2`, `--seed 3`) gave 1.005 and 1.012, and 1.021 and 1.100. Over the 64 samples the spread of
+  each tap group and Cf follows sigma_u/sqrt(units) within a factor of 0.92 to 1.20, as units drawn on
+  their own do. The decks of samples 1 and 2, rerun with a print of every P-side unit, gave 24 different
+  values in each.
+- The noise bench takes the tap and Cf capacitances and the integrator-input parasitic of rt_array from the
+  array deck run on the bench's own netlist, so the same code serves the schematic and the extracted array.
+  On the schematic at tt it gives 288.32 uVrms, as the earlier reading of device names and wire estimates did.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
