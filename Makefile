@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rotatingtap.toml
+ARRAY_CONFIG := signoff/rt_array.toml
 
 .PHONY: all test filter-tt clean
 all: cosim layout
@@ -11,6 +12,7 @@ include layout/Makefile.inc
 test: all
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
