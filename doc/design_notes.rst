@@ -12,6 +12,11 @@ Phase generator
   to L = 1 um stages, two for the early lead and six for the gap. At tt the lead is 1.1 ns and the gap from a
   main phase to the other early phase is 4.1 ns; at ss 1.6 and 5.9 ns, at ff 0.9 and 3.4 ns (scratch deck,
   rt_phases alone).
+- The phases bench now measures the generator with the gates of every switch it drives and the sequencer's
+  enables, at the switch gates and with a control counted as on from 30% of its swing. It gives a gap of
+  3.94, 5.71 and 3.23 ns and a lead of 1.04, 1.54 and 0.85 ns at tt, ss and ff (``signoff sim ... phases``).
+  The least gap is at the rising clock edge, from the Cf reset complement (cfrstb) to the first tap charge
+  switch, and the least lead is from a tap charge switch to the amplifiers' phi1 complement (ph1b).
 
 Switches
 --------

@@ -47,7 +47,7 @@ def _column_name(name):
     return lowered
 
 
-def read_record(path):
+def read_record(path, columns=COLUMNS):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -57,7 +57,7 @@ def read_record(path):
         raise RecordError(f"{path}: empty record")
 
     names = [_column_name(name) for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)} in the header")
 
@@ -83,14 +83,14 @@ def read_record(path):
         row, column = np.argwhere(bad)[0]
         raise RecordError(f"{path}:{row + 2}: {names[column]} is {data[row, column]}")
 
-    columns = {name: data[:, names.index(name)] for name in COLUMNS}
-    step = np.diff(columns["time"])
+    selected = {name: data[:, names.index(name)] for name in columns}
+    step = np.diff(selected["time"])
     if (step < 0).any():
         row = int(np.argmax(step < 0)) + 1
         raise RecordError(f"{path}:{row + 2}: time runs backwards")
-    if columns["time"][-1] <= columns["time"][0]:
+    if selected["time"][-1] <= selected["time"][0]:
         raise RecordError(f"{path}: the record spans no time")
-    return Record(path, columns)
+    return Record(path, selected)
 
 
 # EDGES AND SAMPLES
