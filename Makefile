@@ -6,6 +6,7 @@ CONFIG := signoff/rotatingtap.toml
 all: cosim
 
 include rtl/Makefile.inc
+include crossings/Makefile.inc
 
 test: all
 	$(PYTHON) -m pytest -q

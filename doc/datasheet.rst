@@ -191,6 +191,7 @@ Not characterised yet
 
 - The array layout, its extraction and the fs/3 notch with extracted capacitances.
 - The real-number model and its agreement with the transistors.
-- Operation at the crossings of the specification's ranges (ss cold at 1.98 V, ff hot at 1.62 V).
+- The filter at the crossings of the specification's ranges (ss cold at 1.98 V, ff hot at 1.62 V). The
+  block benches have run there, and their figures are in the crossings document.
 - The tones that an fs/3 input folds to DC and fs/6 are printed by every filter run (fold_dc_dbc,
   fold_fs6_dbc), but only eight mismatch samples at tt have been run.

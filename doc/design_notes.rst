@@ -97,3 +97,24 @@ Filter bench
   dumped its 0.5 pF, still holding the last output, onto an integrator whose Cf reset had not yet opened.
   The next-stage switch now also waits for a copy of the clock delayed by 3 ns, so it closes only inside
   slot 5.
+
+Crossings
+---------
+
+The short benches ran once at the five crossings with ``make -j2 crossings-short``, and doc/crossings.rst
+holds every figure. Every row that holds at every corner is met there. The filter has not been run at the
+crossings yet.
+
+- The noise estimate, whose limit the specification sets at typical alone, reads 350, 326 and 317 uVrms at
+  ff, 105 C, 1.62 V, at ss, 105 C, 1.62 V and at ff, 105 C, 1.98 V with high passives, against 288 uVrms
+  at tt. The ff corner itself, also at 105 C, reads 344 uVrms (``signoff sim ... noise --corner tt,ff``),
+  so the rise comes with temperature rather than with the crossing. The kT/C terms grow by sqrt(378/300),
+  12%, from 27 C to 105 C. The buffer term grows by 8 to 29% and the integrator output term by 9 to 19%,
+  with loads and feedback factors within 2% of typical. The largest rise is at ff, 105 C, 1.62 V, where
+  the bias gives 13.8 uA for its 10 uA target (10.3 and 10.6 uA at the other two hot crossings). We read
+  the rest as a larger excess noise factor: more current raises the folding sinks' gm, while the
+  weak-inversion input pair loses gm/Id with temperature. This is inferred from the printed terms, and no
+  device-by-device noise breakdown was run.
+- The phases bench gives identical figures at ss and at ss with low passives (gap 5.71 ns, lead 1.54 ns),
+  because rt_phases and the switch gates have no resistor or MIM capacitor of the kit. The least gap at a
+  crossing is 3.24 ns at ss, -40 C, 1.98 V, and the least lead 0.84 ns there.

@@ -69,6 +69,7 @@ of each phase configuration plus the sampled kT/C terms, since ngspice has no pe
 - `doc/datasheet.rst`: characteristics per corner and mode, and the main plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
+- `doc/crossings.rst`: the figures at the crossings of the specification's ranges, written by `doc/crossings.py`.
 
 ## Blocks
 
@@ -103,6 +104,12 @@ Two commands, from the repository root:
     make filter-tt      # builds the sequencer model and simulates the filter at tt, printing its figures
     make test           # the Python tests, then signoff run on signoff/rotatingtap.toml, then signoff/pending
 
+The crossings run outside CI, two simulations at a time with `make -j2`, and write `doc/crossings.rst`:
+
+    make -j2 crossings-short    # switch, loop, startup, phases and noise benches at the five crossings
+    make -j2 crossings-filter   # the filter at the crossings in both modes and at both input common modes
+    make -j2 crossings          # both
+
 `make test` is the test command that CI runs (`.ci/run` installs what it needs first).
 
 ## Sign-off
@@ -130,5 +137,8 @@ everything that failed stands in `signoff/pending`, with its reason.
   (`signoff sim ... filter --corner ss --at lp=0 --at vicm_offset=-0.05,0.05 --samples 0`), the filter gave
   -0.580 and -0.580 dB at fs/20, THD -84.1 and -84.9 dBc, 75.0 and 75.0 dB at fs/3, and fir_error_db
   -41.05 and -41.05 dB.
+- Phase generator. The rows phases_gap and phases_lead came after the run above. `signoff sim
+  signoff/rotatingtap.toml phases --corner tt` (then ss and ff) gave a least non-overlap gap of 3.938, 5.709
+  and 3.233 ns and a least early lead of 1.035, 1.536 and 0.8453 ns, against 2 and 0.5 ns.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
