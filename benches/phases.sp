@@ -60,6 +60,7 @@ ibias2 ib2 0 10u
 + v(chg_top0) v(chg_top1) v(chg_top2) v(chg_top3) v(chg_top4) v(dump_top0) v(dump_top1) v(dump_top2) v(dump_top3) v(dump_top4)
 + v(cfrst) v(cfrstb) v(bufrst) v(bufrstb) v(samp) v(sampb) v(rdbk) v(rdbkb) v(ph1) v(ph1b) v(ph2) v(ph2b)
 
+* phases_post.py reads each control at its gate and counts it on from 30% of its swing off the off rail.
 .control
 run
 set wr_singlescale
