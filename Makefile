@@ -8,6 +8,7 @@ all: cosim layout
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include crossings/Makefile.inc
 
 test: all
 	$(PYTHON) -m pytest -q

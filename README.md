@@ -69,6 +69,7 @@ of each phase configuration plus the sampled kT/C terms, since ngspice has no pe
 - `doc/datasheet.rst`: characteristics per corner and mode, and the main plots.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
+- `doc/crossings.rst`: the figures at the crossings of the specification's ranges, written by `doc/crossings.py`.
 
 ## Blocks
 
@@ -102,6 +103,12 @@ Two commands, from the repository root:
 
     make filter-tt      # builds the sequencer model and simulates the filter at tt, printing its figures
     make test           # the Python tests, then signoff run on each configuration, then signoff/pending
+
+The crossings run outside CI, two simulations at a time with `make -j2`, and write `doc/crossings.rst`:
+
+    make -j2 crossings-short    # switch, loop, startup, phases and noise benches at the five crossings
+    make -j2 crossings-filter   # the filter at the crossings in both modes and at both input common modes
+    make -j2 crossings          # both
 
 `make test` is the test command that CI runs (`.ci/run` installs what it needs first).
 
@@ -143,5 +150,8 @@ everything that failed stands in `signoff/pending`, with its reason.
 - The noise bench takes the tap and Cf capacitances and the integrator-input parasitic of rt_array from the
   array deck run on the bench's own netlist, so the same code serves the schematic and the extracted array.
   On the schematic at tt it gives 288.32 uVrms, as the earlier reading of device names and wire estimates did.
+- Phase generator. The rows phases_gap and phases_lead came after the run above. `signoff sim
+  signoff/rotatingtap.toml phases --corner tt` (then ss and ff) gave a least non-overlap gap of 3.938, 5.709
+  and 3.233 ns and a least early lead of 1.035, 1.536 and 0.8453 ns, against 2 and 0.5 ns.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
