@@ -18,7 +18,7 @@ test: all
 	@cat signoff/pending
 
 filter-tt: all
-	$(SIGNOFF) sim $(CONFIG) filter --corner tt
+	$(SIGNOFF) sim $(CONFIG) filter --corner tt --at lp=0 --samples 0
 
 clean:
 	rm -rf build

@@ -9,7 +9,9 @@
 .include ../cells/rt_taps.spice
 .include ../cells/rt_array.spice
 
-.options reltol=1e-4
+* The d_cosim bridges would make ngspice drop trtol to 1 for the whole circuit; xtrtol keeps the
+* analog truncation error control, checked against a reltol 1e-5 run.
+.options reltol=1e-4 trtol=10 xtrtol=10
 .param vdd=1.8
 .param lp=0
 .param vicm_offset=0
@@ -19,6 +21,7 @@
 * The tone changes between x[26] and x[27], taken 165 and 171 clock periods in.
 .param tswitch={168.5*tclk}
 .param tstop={236*tclk}
+.param tmax={lp > 0.5 ? 20n : 10n}
 
 * SUPPLY, CLOCK AND RESET
 vvdd vdd 0 {vdd}
@@ -63,7 +66,7 @@ cnp cnp 0 0.5p
 cnn cnn 0 0.5p
 cvalid valid 0 10f
 
-.tran 1n {tstop}
+.tran 1n {tstop} 0 {tmax}
 .save v(clk) v(enout) v(valid) v(outp) v(outn) v(srcp) v(srcn) v(xdut.bufp) v(xdut.bufn) v(vdd) i(vvdd)
 
 .control

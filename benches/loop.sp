@@ -190,7 +190,7 @@ rclk_start clk_start xclk.cmg 1e12
 set noaskquit
 save v(xclk.cmg) v(clkp) v(clkn) v(vcm_clk) v(vcm) v(bxp) v(bxn) v(bufp) v(bufn) v(ixp) v(ixn) v(outp) v(outn)
 + v(xbuf.cmc) v(xint.cmc) v(xbuf.cmg) v(xint.cmg) i(vprobe_bufp) i(vprobe_bufn) i(vprobe_intp) i(vprobe_intn)
-+ i(vsup_buf) i(vsup_int) v(rref)
++ i(vsup_buf) i(vsup_int) v(rref) v(xbuf.fp) v(xint.fp)
 
 * RESULTS
 * Everything that outlives one analysis is kept in the const plot.
@@ -215,6 +215,17 @@ let ocm_b = 0
 let ocm_i = 0
 let room_b = 0
 let room_i = 0
+let sink_buf = 0
+let casc_buf = 0
+let sink_int = 0
+let casc_int = 0
+let high_buf = 0
+let high_int = 0
+let fold_buf = 0
+let fold_int = 0
+let sink_room = 0
+let cascode_room = 0
+let source_room = 0
 let idd_b = 0
 let cm_bad = 0
 let rcm = 0
@@ -312,6 +323,38 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
     echo "integrator_{$cfg_i}_ocm_mv = $&ocm_i"
   end
   destroy all
+
+* Output stacks at the signal peaks
+* The probe sources put each amplifier's outputs 0.4 V apart inside its DC loop, the swing of a full-scale input,
+* so P is at the negative peak and N at the positive one. The NMOS sink and cascode of P and the PMOS source and
+* cascode of N must stay out of triode there.
+  if kk = 0
+    foreach tag buf int
+      alter vprobe_{$tag}p dc = 0.2
+      alter vprobe_{$tag}n dc = -0.2
+    end
+    op
+    foreach tag buf int
+      let const.sink_{$tag} = 1000*(@m.x{$tag}.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.x{$tag}.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+      let const.casc_{$tag} = 1000*(@m.x{$tag}.xmcnp.msky130_fd_pr__nfet_01v8[vds] - @m.x{$tag}.xmcnp.msky130_fd_pr__nfet_01v8[vdsat])
+      let const.high_{$tag} = 1000*min(abs(@m.x{$tag}.xmtn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x{$tag}.xmtn.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.x{$tag}.xmcpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x{$tag}.xmcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      let const.fold_{$tag} = 1000*v(x{$tag}.fp)
+      alter vprobe_{$tag}p dc = 0
+      alter vprobe_{$tag}n dc = 0
+    end
+    echo "buffer_sink_room_mv = $&sink_buf"
+    echo "buffer_cascode_room_mv = $&casc_buf"
+    echo "integrator_sink_room_mv = $&sink_int"
+    echo "integrator_cascode_room_mv = $&casc_int"
+    echo "buffer_source_room_mv = $&high_buf"
+    echo "integrator_source_room_mv = $&high_int"
+    echo "buffer_fold_peak_mv = $&fold_buf"
+    echo "integrator_fold_peak_mv = $&fold_int"
+    let const.sink_room = min(sink_buf, sink_int)
+    let const.cascode_room = min(casc_buf, casc_int)
+    let const.source_room = min(high_buf, high_int)
+    destroy all
+  end
 
   foreach o b i
     strcmp is_int "$o" "i"
@@ -439,6 +482,9 @@ if okcm_i = 1
   echo "integrator_cm_pm_deg = $&cmpm_i"
 end
 echo "tail_room_mv = $&room"
+echo "sink_room_mv = $&sink_room"
+echo "cascode_room_mv = $&cascode_room"
+echo "source_room_mv = $&source_room"
 if gbw gt 0
   echo "dc_gain_db = $&dc_gain"
   echo "gbw_mhz = $&gbw"

@@ -26,8 +26,8 @@ xmcpn outn vcp pn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60
 * Both cascode gates come from ib alone. Feeding the vcp diode from vbn, which itself depends on vcp, leaves a second
 * operating point with no current.
 xmb1 vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one unit into the vcn diode
-xmncb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.5 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ long and narrow, so the folding nodes sit near 0.17 V
-xmb3 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.5 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ copy of the vcn diode, 10 uA out of the vcp diode
+xmncb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ folding nodes from 0.11 V (ss cold) to 0.18 V (ff hot, 1.62 V), sharing the stack room at the negative peak
+xmb3 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the vcn diode, 10 uA out of the vcp diode
 xmpcb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ puts the PMOS sources 0.26 to 0.41 V under vdd
 
 * CMFB REFERENCE
