@@ -37,17 +37,17 @@ define run_crossing
 	status=$$?; tail -n 12 $(1).log; echo "$(1): signoff sim exit status $$status"
 endef
 
-$(SHORT_RUNS): crossing-short-%:
+$(SHORT_RUNS): crossing-short-%: cosim layout
 	$(call run_crossing,$(CROSSINGS_DIR)/short/$*,$(SHORT_BENCHES) --corner $*)
 
-$(FILTER_FAST_RUNS): crossing-filter-lp0-%: cosim
+$(FILTER_FAST_RUNS): crossing-filter-lp0-%: cosim layout
 	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp0/$*,filter --corner $* --samples 0 --at lp=0)
 
-$(FILTER_LP_RUNS): crossing-filter-lp1-%: cosim
+$(FILTER_LP_RUNS): crossing-filter-lp1-%: cosim layout
 	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp1/$*,filter --corner $* --samples 0 --at lp=1)
 
-$(FILTER_LOW_RUNS): crossing-filter-vicm_low-%: cosim
+$(FILTER_LOW_RUNS): crossing-filter-vicm_low-%: cosim layout
 	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_low/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=-0.05)
 
-$(FILTER_HIGH_RUNS): crossing-filter-vicm_high-%: cosim
+$(FILTER_HIGH_RUNS): crossing-filter-vicm_high-%: cosim layout
 	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_high/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=0.05)
