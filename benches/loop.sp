@@ -161,6 +161,9 @@ vprobe_intp outp ixp dc 0 ac 0
 vprobe_intn outn ixn dc 0 ac 0
 iprobe_intp 0 ixp dc 0 ac 0
 iprobe_intn 0 ixn dc 0 ac 0
+* Sink-gate holds, 1 F only while a differential loop is measured
+chold_buf xbuf.cmg 0 1e-18
+chold_int xint.cmg 0 1e-18
 icmv_buf xbuf.cmc xbuf.cmg dc 0 ac 0
 icmi_buf 0 xbuf.cmg dc 0 ac 0
 icmv_int xint.cmc xint.cmg dc 0 ac 0
@@ -381,43 +384,47 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
     if $run = 1
       let const.rcm = (@r.x{$tag}.xrcm.rhead[resistance] + @r.x{$tag}.xrcm.rbody[resistance])*rscale
 
-* Voltage injection, differential and common mode together, as the two modes do not mix
+* Common-mode injection
       alter @icmv_{$tag}[acmag] = 1/rcm
+      ac dec 20 10k 3g
+      set plot_cv = $curplot
+      alter @icmv_{$tag}[acmag] = 0
+      alter @icmi_{$tag}[acmag] = 1
+      ac dec 20 10k 3g
+      set plot_ci = $curplot
+      alter @icmi_{$tag}[acmag] = 0
+      set modes = ( cm )
+
+* Differential injection
+* The drawn array's P and N halves differ by up to 20% in their parasitics, which mixes the two modes, so the
+* differential loop is measured with the sink gates held at AC ground, the common-mode loop open.
       if $dm = 1
+        alter chold_{$tag} = 1
         alter @vprobe_{$tag}p[acmag] = 1
         alter @vprobe_{$tag}n[acmag] = 1
         alter @vprobe_{$tag}n[acphase] = 180
-      end
-      ac dec 20 10k 3g
-      set plot_v = $curplot
-      alter @icmv_{$tag}[acmag] = 0
-      alter @vprobe_{$tag}p[acmag] = 0
-      alter @vprobe_{$tag}n[acmag] = 0
-
-* Current injection
-      alter @icmi_{$tag}[acmag] = 1
-      if $dm = 1
+        ac dec 20 10k 3g
+        set plot_dv = $curplot
+        alter @vprobe_{$tag}p[acmag] = 0
+        alter @vprobe_{$tag}n[acmag] = 0
         alter @iprobe_{$tag}p[acmag] = 1
         alter @iprobe_{$tag}n[acmag] = 1
         alter @iprobe_{$tag}n[acphase] = 180
-      end
-      ac dec 20 10k 3g
-      alter @icmi_{$tag}[acmag] = 0
-      alter @iprobe_{$tag}p[acmag] = 0
-      alter @iprobe_{$tag}n[acmag] = 0
-
-      let tv = -({$plot_v}.v(x{$tag}.cmg) - 1)/{$plot_v}.v(x{$tag}.cmg)
-      let ix = (v(x{$tag}.cmg) - v(x{$tag}.cmc))/rcm
-      let ti = ix/(1 - ix)
-      let loop_cm = (tv*ti - 1)/(tv + ti + 2)
-      set modes = ( cm )
-      if $dm = 1
-        let tv = -({$plot_v}.v({$x}p) - {$plot_v}.v({$x}n))/({$plot_v}.v({$y}p) - {$plot_v}.v({$y}n))
+        ac dec 20 10k 3g
+        alter @iprobe_{$tag}p[acmag] = 0
+        alter @iprobe_{$tag}n[acmag] = 0
+        alter chold_{$tag} = 1e-18
+        let tv = -({$plot_dv}.v({$x}p) - {$plot_dv}.v({$x}n))/({$plot_dv}.v({$y}p) - {$plot_dv}.v({$y}n))
         let iy = (i(vprobe_{$tag}p) - i(vprobe_{$tag}n))/2
         let ti = -(1 + iy)/iy
         let loop_dm = (tv*ti - 1)/(tv + ti + 2)
         set modes = ( dm cm )
       end
+
+      let tv = -({$plot_cv}.v(x{$tag}.cmg) - 1)/{$plot_cv}.v(x{$tag}.cmg)
+      let ix = ({$plot_ci}.v(x{$tag}.cmg) - {$plot_ci}.v(x{$tag}.cmc))/rcm
+      let ti = ix/(1 - ix)
+      let loop_cm = (tv*ti - 1)/(tv + ti + 2)
 
 * Crossover and margin
       foreach mode $modes
