@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while designing, with its cause and the fix. Figures are from schematic runs of the named
-bench with ``signoff sim ... --corner C``.
+Each failure met while designing, with its cause and the fix. Figures are from runs of the named bench with
+``signoff sim ... --corner C`` on the schematic netlists, rt_array's schematic included, unless a note names
+the extracted array.
 
 Phase generator
 ---------------
@@ -72,6 +73,35 @@ Figures in this section are from the loop bench on the schematic (earlier design
   inductors carrying DC with floating inner nodes, and static amplifiers following the clocked copy. Each was
   replaced (resistors changed with alter, series resistors opened during the transient, unpowered copies).
 
+- At ff, 105 C, 1.62 V in fast mode the filter read THD -61.8 dBc at fs/20 (filter bench, ``signoff sim ...
+  filter --corner ff --at lp=0 --at vdd=1.62 --at temp=105 --samples 0``). The loop bench now holds each
+  amplifier's outputs 0.4 V apart inside its DC loop, the swing of a full-scale output, and prints the sink
+  and cascode Vds - Vdsat on the low side. At that crossing the NMOS cascodes had 27.6 mV and the sinks
+  86.7 mV. The vcn diode (1.7/1.5 um) runs in strong inversion, and the bias current rises to 13.8 uA there,
+  so it put the folding nodes at 208 mV. A transient probe of the integrator in the same filter run showed
+  its cascodes 31 mV from the edge of saturation at the settled negative peak, and in triode for about
+  1.3 ns at each dump edge. The vcn diode and its copy xmb3 are now 2 um wide. At the crossing the sinks
+  have 61.8 mV and the cascodes 52.1 mV, and the least sink room over the corners is 49.3 mV at ss, -40 C,
+  where the cascodes have 181 mV. Widths of 2.1, 2.3, 3 and 4.5 um gave a sink room at ss of 44.9 mV and
+  at the crossing of 41.8, 6.5 and -50 mV for the wider three.
+- The same filter run then read -65.2 dBc (-65.24 dBc with the integration settings below), so the
+  specification's -60 dBc holds with 5 dB to spare and the stretch -70 dBc does not. The rest of the loss
+  follows temperature rather than the corner: tt and ss at 105 C and 1.62 V read -69.1 and -71.6 dBc,
+  against -83.6 and -83.4 dBc at their own corners. We read it as the amplifiers' gain (50 dB at tt) falling
+  at the output peaks when hot, which is inferred from these runs and was not simulated device by device.
+  This is the first recorded attempt on the stretch THD at the crossing.
+- The drawn array's P and N halves differ in their parasitics: tap tops to ground of 49.6, 68.6, 79.2, 62.2
+  and 40.3 fF against 41.9, 74.1, 85.4, 66.8 and 33.7 fF, 44.6 against 38.5 fF on the Cf tops, and 7.4 and
+  6.5 fF from bp and bn to fop against 0.5 and 5.6 fF to fon. With the extraction in the loop bench, the
+  differential injection then read low-frequency loop gains of -20 to -500 and gave no margin in most
+  configurations, because the two modes mix. In a copy of the netlist with each P parasitic set to its N
+  mirror every margin came back (81 to 90 degrees), and a 5% imbalance on the tap tops alone cut the 10 kHz
+  loop gain from 305 to 104 with the margins unchanged. The loop bench now measures each differential loop
+  with the sink gates held at AC ground, so the common-mode loop is open, and the common-mode loop in runs of
+  its own. On the schematic the old and new bench agree to the digit (ss with lp = 1: 77.08 and 52.31
+  degrees). An exact P/N mirror of the array is not possible with one bottom net in each column and every
+  group centred, and no further redraw was made.
+
 Noise
 -----
 
@@ -97,6 +127,127 @@ Filter bench
   dumped its 0.5 pF, still holding the last output, onto an integrator whose Cf reset had not yet opened.
   The next-stage switch now also waits for a copy of the clock delayed by 3 ns, so it closes only inside
   slot 5.
+
+- A fast-mode filter run cost 919 s at tt and a low-power run 1149 s, with 290,138 and 408,874 timepoints of
+  which 78,164 and 78,500 were rejected. ngspice lowers trtol from 7 to 1 for the whole circuit when
+  XSPICE devices are present (the d_cosim bridges here), and ``.tran 1n`` caps the step at 1 ns. Each
+  setting below ran on one netlist, the run.sp that ``signoff sim ... filter --corner tt --at lp=L --samples
+  0`` wrote for the schematic of the earlier landing, with only its options and TMAX changed, four to six
+  runs sharing the cores:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Mode, settings
+       - CPU s
+       - Timepoints
+       - Rejected
+       - Gain dB
+       - THD dBc
+       - fs/3 dB
+       - fir_error dB
+     * - fast, reltol 1e-5
+       - 1818
+       - 568,882
+       - 150,345
+       - -0.58306
+       - -83.35
+       - 77.14
+       - -40.775
+     * - fast, reltol 1e-4 (before)
+       - 919
+       - 290,138
+       - 78,164
+       - -0.58311
+       - -83.31
+       - 77.11
+       - -40.770
+     * - fast, xtrtol 7
+       - 586
+       - 159,487
+       - 38,878
+       - -0.58289
+       - -82.22
+       - 76.93
+       - -40.793
+     * - fast, xtrtol 7, gear
+       - 759
+       - 213,752
+       - 55,610
+       - -0.58303
+       - -83.35
+       - 77.13
+       - -40.779
+     * - fast, xtrtol 7, TMAX 5 ns
+       - 532
+       - 132,703
+       - 38,391
+       - -0.58305
+       - -83.03
+       - 77.07
+       - -40.776
+     * - fast, trtol 10, TMAX 5 ns
+       - 481
+       - 118,066
+       - 34,147
+       - -0.58304
+       - -82.58
+       - 77.11
+       - -40.777
+     * - fast, trtol 10, TMAX 10 ns (taken)
+       - 475
+       - 115,349
+       - 34,183
+       - -0.58300
+       - -83.08
+       - 77.08
+       - -40.781
+     * - lp, reltol 1e-5
+       - 2062
+       - 690,599
+       - 152,020
+       - -0.58038
+       - -89.21
+       - 76.55
+       - -41.077
+     * - lp, reltol 1e-4 (before)
+       - 1149
+       - 408,874
+       - 78,500
+       - -0.58062
+       - -90.39
+       - 76.46
+       - -41.051
+     * - lp, xtrtol 7, TMAX 10 ns
+       - 545
+       - 143,579
+       - 39,084
+       - -0.58040
+       - -87.19
+       - 76.13
+       - -41.074
+     * - lp, trtol 10, TMAX 10 ns
+       - 498
+       - 127,465
+       - 34,176
+       - -0.58046
+       - -86.07
+       - 76.52
+       - -41.068
+     * - lp, trtol 10, TMAX 20 ns (taken)
+       - 476
+       - 120,711
+       - 34,225
+       - -0.58045
+       - -87.99
+       - 76.48
+       - -41.070
+
+  The taken settings (reltol 1e-4, trtol = xtrtol = 10, TMAX 10 ns fast and 20 ns in lp) agree with the
+  reltol 1e-5 run within 0.0001 dB in gain and 0.06 dB at fs/3 and in fir_error. THD is within 0.3 dB in
+  fast mode; in lp it is 1.2 dB apart, with both values more than 20 dB under the -60 dBc limit. On the
+  netlist of this landing the same settings took 449 s at tt and 464 s at ss in fast mode, and 416 s at
+  ff, 105 C, 1.62 V.
 
 Crossings
 ---------

@@ -117,3 +117,65 @@ Second review
      - startup_us is withheld unless all three ramps settle to the running point with the start-up branch
        off; its value is still the 10 us ramp's. The start-up senses the zero-current state at DC.
      - Row ``bias_startup``, in CI.
+
+Review of the first landing
+---------------------------
+
+The landed design was read cell by cell and the filter was run at points that CI does not visit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ff, 105 C, 1.62 V in fast mode THD at fs/20 is -61.8 dBc, and the amplifiers' outputs reach 0.33 V.
+       The loop bench shows the NMOS cascodes 27.6 mV from triode at the negative peak there.
+     - high
+     - The vcn diode is 2 um wide (was 1.7 um), which gives the cascodes 52.1 mV and the sinks 61.8 mV at the
+       crossing. THD there is -65.2 dBc. The common mode stays at vdd/3.
+     - Project rows ``thd_hot_low`` (at most -60 dBc), its stretch row (-70 dBc, not met) and
+       ``cascode_room_hot`` (at least 50 mV), at ff with vdd 1.62 V and 105 C, in CI. Crossing runs in
+       doc/crossings.rst, outside CI.
+   * - F2
+     - A filter run costs 919 s in fast mode and 1149 s in lp at tt, over the 9 CPU minutes of the plan.
+     - high
+     - trtol = xtrtol = 10 and a TMAX of 10 ns (20 ns in lp), checked against reltol 1e-5 runs of the same
+       netlist.
+     - The CPU record in doc/design_notes.rst and the README notes, outside CI.
+   * - F3
+     - ``make filter-tt`` ran ten filter runs.
+     - medium
+     - It runs one fast-mode run at tt.
+     - Run as a new user would, in a fresh clone (README notes).
+   * - F4
+     - The predictor of the mean fs/3 residual and its capacitor-only run were missing.
+     - medium
+     - rotatingtap.mismatch predicts sigma_u/sqrt(48) for Re and Im of H(fs/3)/H(DC) from the kit's MIM
+       matching, and the array bench runs on the extracted array under mismatch.
+     - Rows ``array_residual_re`` and ``array_residual_im`` (64 samples, sigma between 0.75 and 1.3) in
+       signoff/rt_array.toml, and the predictor's tests, in CI.
+   * - F5
+     - The noise bench read rt_array by schematic device names and wire estimates.
+     - medium
+     - The noise bench measures the tap, Cf and Cf-top capacitances of whatever rt_array its netlist holds,
+       with the array bench's code, and fails on a missing value.
+     - Row ``noise_out`` on the extracted array, in CI.
+   * - F6
+     - rt_phases' non-overlap had no bench.
+     - low
+     - A phases bench of rt_phases with the real switch cells as its load.
+     - Rows ``phases_gap`` (at least 2 ns) and ``phases_lead`` (at least 0.5 ns), in CI, and the crossings.
+   * - F7
+     - The extracted array's P and N halves differ by up to 20% in their parasitics, and the loop bench's
+       differential injection, which assumed that the two modes do not mix, gave no margin in most
+       configurations.
+     - medium
+     - The differential loop is measured with the common-mode loop held open at the sink gates. On the
+       schematic both methods give the same figures. An exact mirror of the array is not possible with one
+       bottom net a column and every group centred, so the imbalance stays.
+     - Rows ``buffer_pm`` and ``integrator_pm`` on the extracted array, in CI.

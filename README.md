@@ -79,8 +79,8 @@ of each phase configuration plus the sampled kT/C terms, since ngspice has no pe
 | rt_sampler | cells/rt_sampler.spice | input and readback transmission gates, lvt devices |
 | rt_holdbank | cells/rt_holdbank.spice | six hold pairs of 0.75 pF, top-plate sample and read switches, buffer reset switches |
 | rt_ota | cells/rt_ota.spice | folded cascode with lvt PMOS input pair and switched-capacitor CMFB, used as buffer and integrator |
-| rt_taps | cells/rt_taps.spice | tap charge and dump switches, Cf reset gates, 1 pF output load a side |
-| rt_array | cells/rt_array.spice | 48 unit cap_mim_m3_1 capacitors: taps 1-3-4-3-1 and Cf = 12 units a side |
+| rt_taps | cells/rt_taps.spice | tap charge and dump switches, Cf reset gates, 2 pF output load a side |
+| rt_array | cells/rt_array.spice, layout/rt_array.py | 48 unit cap_mim_m3_1 capacitors: taps 1-3-4-3-1 and Cf = 12 units a side, drawn in common centroid with a dummy ring |
 | rt_bias | cells/rt_bias.spice | beta multiplier with DC-sensed start-up, 4:1 mirrors on lp, vcm divider with 12.7 pF |
 | rt_phases | cells/rt_phases.spice | clock buffer, non-overlap generator, gated drivers |
 | rt_sequencer | rtl/rt_sequencer.sv | slot counter, pointer, enables on both clock edges, valid, lp at frame boundaries |
@@ -101,7 +101,7 @@ of each phase configuration plus the sampled kT/C terms, since ngspice has no pe
 
 Two commands, from the repository root:
 
-    make filter-tt      # builds the sequencer model and simulates the filter at tt, printing its figures
+    make filter-tt      # builds the sequencer model and the array, and simulates one fast-mode filter run at tt
     make test           # the Python tests, then signoff run on each configuration, then signoff/pending
 
 The crossings run outside CI, two simulations at a time with `make -j2`, and write `doc/crossings.rst`:
@@ -121,37 +121,23 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
-- CPU time of a filter run. In the CI run of the next note, with eight filter runs at a time on the 8 cores, ngspice gave
-  1200 s of elapsed time for tt fast mode and 1513 s for tt low-power mode (the longest run was ss low-power
-  mode, 1560 s). A tt fast-mode run that shared the cores with at most three others took about 16 minutes.
-  Either way a run costs more than the plan's budget of 9 CPU minutes.
-- CI wall time. `bash .ci/run` in a fresh clone beside the shared folder, with an empty HOME, took 2533 s
-  (42 minutes) on this machine's 8 cores and ended in SIGNOFF OPEN with the table above. Its fourteen filter
-  runs add up to about 300 minutes of ngspice time, so on 2 cores CI would take about 150 minutes, over CI's
-  120-minute limit. CI under `taskset -c 0,1` was not run in this landing.
-- Integration accuracy. THD at fs/20 at tt is -83.31 dBc at reltol 1e-4 (the signoff run above) and
-  -83.35 dBc at reltol 1e-5 (`signoff sim signoff/rotatingtap.toml filter --corner tt --at lp=0 --samples 0`
-  on a copy whose filter deck had only its reltol changed), 0.04 dB apart. The 1e-5 run took 3000 s and
-  568,882 timepoints.
-- Input common mode. At ss, -40 C, 1.62 V with the input common mode 50 mV under and over vcm
-  (`signoff sim ... filter --corner ss --at lp=0 --at vicm_offset=-0.05,0.05 --samples 0`), the filter gave
-  -0.580 and -0.580 dB at fs/20, THD -84.1 and -84.9 dBc, 75.0 and 75.0 dB at fs/3, and fir_error_db
-  -41.05 and -41.05 dB.
-- Capacitor array. The array bench measures the tap and Cf capacitances of rt_array a side by .ac currents
-  and builds the differential weights from them. On the schematic (`signoff sim signoff/rt_array.toml array
-  --corner C --samples 0`) the notch is below the printed resolution at tt, ss and ff, so `atten_db` reads
-  its lower bound of 179.5 dB, and Cf is 1795.7, 2046.5 and 1563.3 fF. The capacitor-only mismatch run
-  (`--corner tt --samples 64`) gives a standard deviation of Re and Im of H(fs/3)/H(DC) of 1.214 and 1.023
-  times the predicted sigma_u/sqrt(48), with sigma_u = 5.43e-4 from the kit. Two other draws of 64 samples
-  (`--seed 2`, `--seed 3`) gave 1.005 and 1.012, and 1.021 and 1.100. Over the 64 samples the spread of
-  each tap group and Cf follows sigma_u/sqrt(units) within a factor of 0.92 to 1.20, as units drawn on
-  their own do. The decks of samples 1 and 2, rerun with a print of every P-side unit, gave 24 different
-  values in each.
-- The noise bench takes the tap and Cf capacitances and the integrator-input parasitic of rt_array from the
-  array deck run on the bench's own netlist, so the same code serves the schematic and the extracted array.
-  On the schematic at tt it gives 288.32 uVrms, as the earlier reading of device names and wire estimates did.
-- Phase generator. The rows phases_gap and phases_lead came after the run above. `signoff sim
-  signoff/rotatingtap.toml phases --corner tt` (then ss and ff) gave a least non-overlap gap of 3.938, 5.709
-  and 3.233 ns and a least early lead of 1.035, 1.536 and 0.8453 ns, against 2 and 0.5 ns.
+- Filter run cost. The filter bench runs at reltol 1e-4 with trtol = xtrtol = 10 and a TMAX of 10 ns in fast
+  mode and 20 ns in low-power mode. On the netlist of the earlier landing this took a tt run from 919 s to 475 s
+  in fast mode and from 1149 s to 476 s in lp, and agreed with a reltol 1e-5 run of the same netlist within
+  0.0001 dB in gain and 0.06 dB at fs/3 and in fir_error, with THD 0.3 dB apart in fast mode and 1.2 dB apart
+  in lp (both under -87 dBc there). doc/design_notes.rst has the whole record with timepoints and rejected
+  steps. On this landing's netlist with the schematic array, `signoff sim signoff/rotatingtap.toml filter
+  --corner tt --at lp=0 --at vdd=1.8 --at temp=27 --samples 0 --schematic` took 449 s.
+- `make filter-tt` in a fresh clone builds the sequencer library and the array GDS in about 10 s and then makes
+  one fast-mode filter run at tt, about 8 minutes on a quiet machine.
+- Drawn array. `signoff run signoff/rt_array.toml` passes DRC (KLayout and Magic), LVS (48 devices, 17 ports)
+  and its rows. The extraction keeps every unit its own device (80 MIM instances with the 32 dummies, no m or
+  mult), and the centroid bench checks that count against the GDS trace. The P and N halves differ by up to
+  20% in their parasitics (doc/design_notes.rst, Amplifier), so the loop bench measures each differential
+  loop with the common-mode loop held open.
+- Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
+  netlist by an .ac measurement. With the extracted array at tt it gives 272.73 uVrms (the Cf-top parasitic is
+  53.8 fF, against the 18 fF wire estimate of the schematic). At ff and at the hot crossings it reads 317 to
+  350 uVrms on the schematic array, where the specification sets no noise limit (doc/crossings.rst).
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
