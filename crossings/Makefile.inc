@@ -9,6 +9,14 @@ HOT_LOW_SUPPLY    := ff_hot_low_supply ss_hot_low_supply
 SHORT_BENCHES     := switch loop startup phases noise
 CROSSINGS_DOC     := $(PYTHON) doc/crossings.py --runs $(CROSSINGS_DIR) --out doc/crossings.rst
 
+# Each filter run names its crossing's own supply and temperature, so the rows that set them for the hot
+# low-supply point add no second run.
+POINT_ss_cold_high_supply := --at vdd=1.98 --at temp=-40
+POINT_ff_hot_low_supply   := --at vdd=1.62 --at temp=105
+POINT_ss_hot_low_supply   := --at vdd=1.62 --at temp=105
+POINT_ss_low_passives     := --at vdd=1.62 --at temp=-40
+POINT_ff_high_passives    := --at vdd=1.98 --at temp=105
+
 SHORT_RUNS        := $(addprefix crossing-short-,$(CROSSINGS))
 FILTER_FAST_RUNS  := $(addprefix crossing-filter-lp0-,$(CROSSINGS))
 FILTER_LP_RUNS    := $(addprefix crossing-filter-lp1-,$(CROSSINGS))
@@ -38,16 +46,16 @@ define run_crossing
 endef
 
 $(SHORT_RUNS): crossing-short-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/short/$*,$(SHORT_BENCHES) --corner $*)
+	$(call run_crossing,$(CROSSINGS_DIR)/short/$*,$(SHORT_BENCHES) --corner $* $(POINT_$*))
 
 $(FILTER_FAST_RUNS): crossing-filter-lp0-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp0/$*,filter --corner $* --samples 0 --at lp=0)
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp0/$*,filter --corner $* --samples 0 --at lp=0 $(POINT_$*))
 
 $(FILTER_LP_RUNS): crossing-filter-lp1-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp1/$*,filter --corner $* --samples 0 --at lp=1)
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp1/$*,filter --corner $* --samples 0 --at lp=1 $(POINT_$*))
 
 $(FILTER_LOW_RUNS): crossing-filter-vicm_low-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_low/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=-0.05)
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_low/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=-0.05 $(POINT_$*))
 
 $(FILTER_HIGH_RUNS): crossing-filter-vicm_high-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_high/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=0.05)
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_high/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=0.05 $(POINT_$*))

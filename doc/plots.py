@@ -28,7 +28,7 @@ def samples(frames, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axis.plot(frames.time * 1e6, frames.x * 1e3, "-", color="0.7", label="input at the sample instants")
     axis.plot(frames.time[RECORDED] * 1e6, ideal * 1e3, "o", mfc="none", label="ideal five-tap response")
-    axis.plot(frames.time[RECORDED] * 1e6, frames.y[RECORDED] * 1e3, "x", label="rt_filter output (schematic)")
+    axis.plot(frames.time[RECORDED] * 1e6, frames.y[RECORDED] * 1e3, "x", label="rt_filter output (schematic, extracted array)")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("differential (mV)")
     axis.legend(fontsize=7, loc="lower left")

@@ -128,8 +128,10 @@ everything that failed stands in `signoff/pending`, with its reason.
   in lp (both under -87 dBc there). doc/design_notes.rst has the whole record with timepoints and rejected
   steps. On this landing's netlist with the schematic array, `signoff sim signoff/rotatingtap.toml filter
   --corner tt --at lp=0 --at vdd=1.8 --at temp=27 --samples 0 --schematic` took 449 s.
-- `make filter-tt` in a fresh clone builds the sequencer library and the array GDS in about 10 s and then makes
-  one fast-mode filter run at tt, about 8 minutes on a quiet machine.
+- `make filter-tt`, run in a fresh clone of commit 322c181 with an empty HOME, built the sequencer library and
+  the array GDS and made one fast-mode filter run at tt in 667 s of wall time, with seven other filter runs
+  sharing the 8 cores (ngspice 653 s). It printed -0.603 dB at fs/20, THD -82.7 dBc, 74.6 dB at fs/3 and
+  fir_error -38.8 dB on the extracted array. The datasheet plots come from that run.
 - Drawn array. `signoff run signoff/rt_array.toml` passes DRC (KLayout and Magic), LVS (48 devices, 17 ports)
   and its rows. The extraction keeps every unit its own device (80 MIM instances with the 32 dummies, no m or
   mult), and the centroid bench checks that count against the GDS trace. The P and N halves differ by up to
