@@ -3,24 +3,27 @@ import sys
 import klayout.db as db
 
 # PLACEMENT
-# Rows from the top. p/n is the side, 0-4 the tap, f a Cf unit. On each side taps 0 and 3,
-# taps 1 and 4, tap 2 and Cf are point-symmetric about the array centre. The dummy ring is
-# added around the table. Every column holds units of one bottom net (one side's taps or Cf).
+# The lower block, rows from the bus band outward. p/n is the side, 0-4 the tap, f a Cf unit.
+# The upper block is this table turned by a half turn about the array centre with the sides
+# exchanged, and so is every shape drawn for the lower block. A P net thus meets the half-turned
+# image of what its N net meets, and the two extract alike. Within the lower block the P units and
+# the N units of each group (taps 0+3, taps 1+4, tap 2, Cf) have equal coordinate sums, so each
+# group of each side is centred once the half turn makes the N units the upper block's P units.
+# Every column holds units of one bottom net.
 PLACEMENT = """
-p3 pf n2 nf nf n4 pf p2
-p1 pf n3 nf nf n3 pf p4
-p2 pf n1 nf nf n2 pf p3
-p3 pf n2 nf nf n1 pf p2
-p1 pf n3 nf nf n0 pf p1
-p2 pf n1 nf nf n2 pf p0
+p0 n3 pf nf nf pf n2 p2
+p1 n1 pf nf nf pf n1 p4
+p2 n2 pf nf nf pf n3 p3
 """
 
-TOP_NETS = ["tp0", "tp1", "tp2", "tp3", "tp4", "tn0", "tn1", "tn2", "tn3", "tn4", "fip", "fin"]
-BOTTOM_NETS = ["bp", "fop", "bn", "fon"]
+# Bus rows of the P side, from the upper block in to the centre of the band. The N rows are their
+# half-turned images below the centre. The buffer and integrator outputs sit six rows apart.
+BUS_ROWS = ["bp", "tp1", "tp3", "tp0", "tp2", "tp4", "fip", "fop"]
 
 # LAYERS
 MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 LABEL, PIN = 5, 16
+DBU = 0.001
 
 # UNIT
 CAP = 8.5             # capm side, about 150 fF
@@ -30,56 +33,59 @@ CUT = 0.2             # via2 and via3
 CONTACT = 0.35        # via3 centre from the capm edge: 0.14 enclosure (capm.4) and margin
 
 # CHANNEL
-# Each column's top plates leave to the channel on its right, one m4 track for each run of
-# units on one net, the upper runs nearest the column. A vss shield runs between every two
-# tracks and folds over the first strap of each run, so a tap top couples to vss and its own
-# plates only. Magic extracts m4 to m3 fringe out to 8 um, and tap-to-tap or tap-to-bottom
-# coupling would add to a weight.
-TRACK = 0.4           # m4 width of a top-plate strap and track
+# Each column's top plates leave to the channel on its right, one m4 track for each run of units
+# on one net, the runs nearest the band closest to the column, then the bottom-plate riser. A vss shield runs
+# between every two verticals and folds over the first strap of each run, so a tap top couples to
+# vss and its own plates only. Magic extracts m4 to m3 fringe out to 8 um, and tap-to-tap or
+# tap-to-bottom coupling would add to a weight.
+TRACK = 0.4           # m4 width of a strap, track or riser
 SHIELD = 0.4          # wide enough to land the dummies' via3 (m4.3)
-GAP = 0.3             # m4 spacing
-PITCH_TRACK = TRACK + SHIELD + 2 * GAP
-OUTER = 8.7           # outer shield from the plate edge, past six tracks
-CHANNEL = OUTER + SHIELD + 0.4  # 9.5 um between plates of different columns
-RISER = 1.0           # bottom-plate m3 riser, in the middle of the channel
-RISER_AT = 4.5        # 4 um from the next column's plates and the dummies
+# Twice the m4 spacing from a vertical to its shields takes a quarter off the sidewall share of a
+# top plate's capacitance to vss.
+GAP = 0.6
+SLOT = TRACK + SHIELD + 2 * GAP
+MAX_RUNS = 3
+CHANNEL = 9.5
 
 # PITCH
 # 2 um between capm rows keeps the m3 of a dummy 1.2 um from the next plate (capm.2b).
 PITCH_X = PLATE + CHANNEL
 PITCH_Y = CAP + 2.0
 
-# ZONES
-# Above the array the top-plate buses run on m2 under a vss m3 plane, which shields them from
-# the m4 tracks that cross over. Below it the bottom-plate buses run on m4 over the m3 risers.
-CLEAR = 1.4           # m3 of the zones from any plate (capm.2b, Magic's 1.34 um to capm)
-BUS_PITCH = 2.2       # keeps the plane holes of neighbouring buses 0.45 um apart
-BUS = 0.5
+# The lower block sits this far left of the centre and the upper block as far right, so that in the
+# band the channels of the two blocks interleave, their outer shields at least 0.7 um apart with
+# three tracks and a riser in a column.
+STAGGER = 4.3
+
+# BAND
+# Between the blocks all sixteen buses run on m2 under a vss m3 plane, with a vss m2 line between
+# every two of them. Verticals cross the plane on m4 and drop to their bus through a hole in it.
+CLEAR = 1.4           # m3 of the band from any plate (capm.2b, Magic's 1.34 um to capm)
+BUS_PITCH = 1.8       # 0.55 um from a bus to the vss lines beside it
+BUS = 0.3
 PLANE_CLEAR = 0.45    # m3 plane around an island, over the 0.4 um of wide m3 (m3.3cd)
-BOTTOM_BUS = 0.8
+HALF_BAND = (len(BUS_ROWS) - 0.5) * BUS_PITCH + 1.6   # 0.5 um of plane past the outermost holes
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
+def dbu(value):
+    return round(value / 0.005) * 5
 
 
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
+def mirror_net(net):
+    pairs = {"bp": "bn", "fip": "fin", "fop": "fon"}
+    pairs.update({value: key for key, value in pairs.items()})
+    if net in pairs:
+        return pairs[net]
+    if net.startswith(("tp", "tn")):
+        return ("tn" if net[1] == "p" else "tp") + net[2:]
+    return net
 
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(self.layout.layer(*layer)).insert(box)
 
-    def cut(self, layer, x, y):
-        self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-
-    def port(self, layer, name, x, y):
-        self.box((layer[0], PIN), x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        text = db.DText(name, db.DTrans(db.DVector(snap(x), snap(y))))
-        self.cell.shapes(self.layout.layer(layer[0], LABEL)).insert(text)
+def bus_y(net):
+    """Bus centre: P rows above the centre of the band, N rows at their mirror below."""
+    if net in BUS_ROWS:
+        return (len(BUS_ROWS) - 0.5 - BUS_ROWS.index(net)) * BUS_PITCH
+    return -bus_y(mirror_net(net))
 
 
 def nets_of(code):
@@ -89,31 +95,50 @@ def nets_of(code):
     return f"t{side}{tap}", "bp" if side == "p" else "bn"
 
 
-def draw(placement):
+class Half:
+    """Shapes of the lower block with its routes, in database units, ready to be turned."""
+
+    def __init__(self):
+        self.boxes = []
+        self.holes = []
+        self.drops = []   # (net, x1, x2) where a vertical lands on its bus
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.boxes.append((layer, db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))))
+
+    def cut(self, layer, x, y):
+        self.box(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    def drop(self, net, x, start):
+        """A vertical from start up to the bus of net, with its via stack and plane hole."""
+        stack = bus_y(net)
+        self.box(MET4, x, start, x + TRACK, stack + 0.65)
+        self.box(MET3, x, stack - 0.2, x + TRACK, stack + 0.65)
+        self.cut(VIA3, x + TRACK / 2, stack + 0.45)
+        self.cut(VIA2, x + TRACK / 2, stack)
+        self.holes.append(db.Box(dbu(x - PLANE_CLEAR), dbu(stack - 0.2 - PLANE_CLEAR),
+                                 dbu(x + TRACK + PLANE_CLEAR), dbu(stack + 0.65 + PLANE_CLEAR)))
+        self.drops.append((net, dbu(x), dbu(x + TRACK)))
+
+    def shield(self, x, start):
+        """A vss vertical from start to the far edge of the plane, tied to it near the block."""
+        self.box(MET4, x, start, x + SHIELD, HALF_BAND - 0.3)
+        self.cut(VIA3, x + SHIELD / 2, -HALF_BAND + 0.35)
+
+
+def lower_block(placement):
     rows = [line.split() for line in placement.strip().splitlines()]
     nrows, ncols = len(rows), len(rows[0])
-    if 0.3 + nrows * PITCH_TRACK > OUTER:
-        raise SystemExit(f"{nrows} tracks do not fit inside the outer shield")
-    drawing = Drawing("rt_array")
-    box, cut = drawing.box, drawing.cut
+    if nrows > MAX_RUNS:
+        raise SystemExit(f"{nrows} rows may need more than the {MAX_RUNS} tracks that the stagger leaves room for")
+    half = Half()
+    box, cut = half.box, half.cut
 
     def x_of(column):
-        return (column - (ncols - 1) / 2) * PITCH_X
+        return (column - (ncols - 1) / 2) * PITCH_X - STAGGER
 
     def y_of(row):
-        return ((nrows - 1) / 2 - row) * PITCH_Y
-
-    top_edge = y_of(-1) + PLATE / 2
-    bottom_edge = y_of(nrows) - PLATE / 2
-    left = x_of(-1) - PLATE / 2
-    right = x_of(ncols) + PLATE / 2 + CHANNEL
-    plane_bottom = top_edge + CLEAR
-    bus_y = {net: plane_bottom + 1.6 + index * BUS_PITCH for index, net in enumerate(TOP_NETS)}
-    plane_top = plane_bottom + 1.6 + len(TOP_NETS) * BUS_PITCH
-    bottom_bus_y = {net: bottom_edge - CLEAR - 0.8 - index * BUS_PITCH for index, net in enumerate(BOTTOM_NETS)}
-
-    holes = db.Region()
-    reach = {net: left for net in TOP_NETS + BOTTOM_NETS}
+        return -(HALF_BAND + CLEAR + PLATE / 2 + (row + 1) * PITCH_Y)
 
     def unit(x, y):
         box(CAPM, x - CAP / 2, y - CAP / 2, x + CAP / 2, y + CAP / 2)
@@ -122,53 +147,33 @@ def draw(placement):
         cut(VIA3, contact, y)
         return contact - CUT / 2 - 0.1
 
-    def dummy_tie(edge, y):
+    def dummy(x, y, end):
         # Both plates on vss, so LVS drops the dummy as shorted.
-        box(MET3, edge - 0.1, y - 0.3, edge + 0.75, y + 0.3)
-        cut(VIA3, edge + 0.5, y)
-
-    def shield_top(x):
-        box(MET4, x, plane_top - 0.3, x + SHIELD, plane_top - 1.0)
-        cut(VIA3, x + SHIELD / 2, plane_top - 0.65)
+        box(MET4, unit(x, y), y - TRACK / 2, end, y + TRACK / 2)
+        box(MET3, x + PLATE / 2 - 0.1, y - 0.3, x + PLATE / 2 + 0.75, y + 0.3)
+        cut(VIA3, x + PLATE / 2 + 0.5, y)
 
     for column in range(-1, ncols + 1):
         x = x_of(column)
         edge = x + PLATE / 2
-        outer = edge + OUTER
-        active = 0 <= column < ncols
-        codes = [rows[row][column] for row in range(nrows)] if active else []
 
-        # OUTER SHIELD
-        box(MET4, outer, y_of(nrows) - TRACK / 2, outer + SHIELD, plane_top - 0.3)
-        shield_top(outer)
+        def shield_x(slot):
+            return edge + 0.3 + slot * SLOT
 
-        # DUMMIES
-        dummy_rows = range(-1, nrows + 1) if not active else (-1, nrows)
-        for row in dummy_rows:
-            y = y_of(row)
-            start = unit(x, y)
-            end = edge + 0.3 + SHIELD if active and row == -1 else outer + SHIELD
-            box(MET4, start, y - TRACK / 2, end, y + TRACK / 2)
-            dummy_tie(edge, y)
-        if not active:
+        def track_x(slot):
+            return shield_x(slot) + SHIELD + GAP
+
+        # DUMMY COLUMNS
+        if not 0 <= column < ncols:
+            for row in range(-1, nrows + 1):
+                dummy(x, y_of(row), shield_x(0) + SHIELD)
+            half.shield(shield_x(0), y_of(nrows) - TRACK / 2)
             continue
+        codes = [rows[row][column] for row in range(nrows)]
 
-        # BOTTOM PLATES
-        bottoms = {nets_of(code)[1] for code in codes}
-        if len(bottoms) != 1:
-            raise SystemExit(f"column {column} mixes bottom nets {sorted(bottoms)}")
-        bottom = bottoms.pop()
-        low = y_of(nrows - 1) - PLATE / 2
-        box(MET3, x - PLATE / 2, y_of(0) + PLATE / 2, edge, low)
-        riser = edge + RISER_AT
-        box(MET3, edge - 1.0, low, riser + RISER, low + 2.0)
-        box(MET3, riser, low + 2.0, riser + RISER, bottom_bus_y[bottom] - BOTTOM_BUS / 2 - 0.1)
-        for offset in (0.25, 0.75):
-            cut(VIA3, riser + offset, bottom_bus_y[bottom])
-        reach[bottom] = max(reach[bottom], riser + RISER + 0.3)
-
-        # TRACKS AND SHIELDS
-        # Neighbouring units of one top net share a track.
+        # RUNS
+        # Neighbouring units of one top net share a track, joined by an m4 spine over their own
+        # plates, so the track starts at the unit nearest the band.
         runs = []
         for row, code in enumerate(codes):
             net = nets_of(code)[0]
@@ -176,55 +181,114 @@ def draw(placement):
                 runs[-1][1].append(row)
             else:
                 runs.append((net, [row]))
-        for index, (net, run_rows) in enumerate(runs):
+        riser_slot = len(runs)
+
+        # BOTTOM PLATES
+        # The sheet leaves on an m3 jog under the lowest strap and climbs the slot after the
+        # last track on m4.
+        bottoms = {nets_of(code)[1] for code in codes}
+        if len(bottoms) != 1:
+            raise SystemExit(f"column {column} mixes bottom nets {sorted(bottoms)}")
+        bottom = bottoms.pop()
+        low = y_of(nrows - 1) - PLATE / 2
+        box(MET3, x - PLATE / 2, y_of(0) + PLATE / 2, edge, low)
+        riser = track_x(riser_slot)
+        box(MET3, edge - 1.0, low, riser + TRACK + 0.1, low + 2.0)
+        for height in (0.7, 1.3):
+            cut(VIA3, riser + TRACK / 2, low + height)
+        half.drop(bottom, riser, low + 0.4)
+
+        # TRACKS AND SHIELDS
+        for slot, (net, run_rows) in enumerate(runs):
             first, last = y_of(run_rows[0]), y_of(run_rows[-1])
-            shield = edge + 0.3 + index * PITCH_TRACK
-            track = shield + SHIELD + GAP
-            box(MET4, edge + 0.3, first + TRACK / 2 + GAP, shield + SHIELD, first + TRACK / 2 + GAP + SHIELD)
-            box(MET4, shield, first + TRACK / 2 + GAP, shield + SHIELD, plane_top - 0.3)
-            shield_top(shield)
+            fold = first + TRACK / 2 + GAP
+            box(MET4, shield_x(0), fold, shield_x(slot) + SHIELD, fold + SHIELD)
+            half.shield(shield_x(slot), fold)
+            start = unit(x, first)
+            for row in run_rows[1:]:
+                unit(x, y_of(row))
+            contact = x + CAP / 2 - CONTACT
+            box(MET4, contact - TRACK / 2, last - TRACK / 2, contact + TRACK / 2, first + TRACK / 2)
+            box(MET4, start, first - TRACK / 2, track_x(slot) + TRACK, first + TRACK / 2)
+            half.drop(net, track_x(slot), first - TRACK / 2)
 
-            for row in run_rows:
-                y = y_of(row)
-                start = unit(x, y)
-                box(MET4, start, y - TRACK / 2, track + TRACK, y + TRACK / 2)
-            stack = bus_y[net]
-            box(MET4, track, last - TRACK / 2, track + TRACK, stack + 0.65)
-            middle = track + TRACK / 2
-            box(MET3, track, stack - 0.2, track + TRACK, stack + 0.65)
-            cut(VIA3, middle, stack + 0.45)
-            cut(VIA2, middle, stack)
-            holes.insert(db.DBox(snap(track - PLANE_CLEAR), snap(stack - 0.2 - PLANE_CLEAR),
-                                 snap(track + TRACK + PLANE_CLEAR), snap(stack + 0.65 + PLANE_CLEAR)).to_itype(0.001))
-            reach[net] = max(reach[net], track + TRACK + 0.3)
+        # The fold under the lowest strap closes the shielding below the tracks; two shields flank
+        # the riser down to its jog, and the outer one reaches the far dummy's strap.
+        lowest = y_of(runs[-1][1][0]) - TRACK / 2 - GAP
+        box(MET4, shield_x(0), lowest - SHIELD, shield_x(riser_slot) + SHIELD, lowest)
+        half.shield(shield_x(riser_slot), low)
+        half.shield(shield_x(riser_slot + 1), y_of(nrows) - TRACK / 2)
 
-        # The fold under the lowest strap keeps it off the bottom-plate jog.
-        lowest = y_of(nrows - 1) - TRACK / 2 - GAP
-        box(MET4, edge + 0.3, lowest, outer + SHIELD, lowest - SHIELD)
+        # DUMMY ROWS
+        dummy(x, y_of(-1), shield_x(0) + SHIELD)
+        dummy(x, y_of(nrows), shield_x(riser_slot + 1) + SHIELD)
 
-    # TOP-PLATE BUSES
-    for net in TOP_NETS:
-        y = bus_y[net]
-        box(MET2, left, y - BUS / 2, reach[net], y + BUS / 2)
-        drawing.port(MET2, net, left + 0.5, y)
-    for index in range(len(TOP_NETS) + 1):
-        y = plane_bottom + 1.6 + (index - 0.5) * BUS_PITCH
-        box(MET2, left, y - 0.2, right, y + 0.2)
-        for x in (left + 0.3, right - 0.3):
-            cut(VIA2, x, y)
+    return half
 
-    # VSS PLANE
-    plane = db.Region(db.DBox(snap(left - 0.2), snap(plane_bottom), snap(right + 0.2), snap(plane_top)).to_itype(0.001))
+
+def turned(box):
+    return db.Box(-box.right, -box.top, -box.left, -box.bottom)
+
+
+def draw(placement):
+    half = lower_block(placement)
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("rt_array")
+
+    def insert(layer, shape):
+        cell.shapes(layout.layer(*layer)).insert(shape)
+
+    def port(layer, name, x, y):
+        insert((layer[0], PIN), db.Box(x - 150, y - 150, x + 150, y + 150))
+        insert((layer[0], LABEL), db.Text(name, db.Trans(db.Vector(x, y))))
+
+    # BLOCKS
+    for layer, box in half.boxes:
+        insert(layer, box)
+        insert(layer, turned(box))
+    extent = db.Box()
+    for _, box in half.boxes:
+        extent += box
+        extent += turned(box)
+    left, right = extent.left - 500, extent.right + 500
+    top = dbu(HALF_BAND)
+
+    # BUSES
+    # Each P bus spans its drops from both blocks and is labelled at its left end; the N bus is
+    # its half-turned image.
+    reach = {}
+    for net, x1, x2 in half.drops:
+        for name, a, b in ((net, x1, x2), (mirror_net(net), -x2, -x1)):
+            low, high = reach.get(name, (a, b))
+            reach[name] = (min(low, a), max(high, b))
+    for net in BUS_ROWS:
+        if net not in reach:
+            raise SystemExit(f"no unit drops to the bus of {net}")
+        y = dbu(bus_y(net))
+        start, end = reach[net][0] - 1000, reach[net][1] + 300
+        bus = db.Box(start, y - dbu(BUS / 2), end, y + dbu(BUS / 2))
+        insert(MET2, bus)
+        insert(MET2, turned(bus))
+        port(MET2, net, start + 500, y)
+        port(MET2, mirror_net(net), -start - 500, -y)
+
+    # VSS LINES AND PLANE
+    for index in range(-len(BUS_ROWS), len(BUS_ROWS) + 1):
+        y = dbu(index * BUS_PITCH)
+        insert(MET2, db.Box(left + 100, y - 200, right - 100, y + 200))
+        for x in (left + 400, right - 400):
+            insert(VIA2, db.Box(x - 100, y - 100, x + 100, y + 100))
+    plane = db.Region(db.Box(left, -top, right, top))
+    holes = db.Region()
+    for hole in half.holes:
+        holes.insert(hole)
+        holes.insert(turned(hole))
     plane -= holes
-    drawing.cell.shapes(drawing.layout.layer(*MET3)).insert(plane)
-    drawing.port(MET3, "vss", left + 0.3, plane_top - 0.3)
+    insert(MET3, plane)
+    port(MET3, "vss", left + 300, top - 300)
 
-    # BOTTOM-PLATE BUSES
-    for net, y in bottom_bus_y.items():
-        box(MET4, left, y - BOTTOM_BUS / 2, reach[net], y + BOTTOM_BUS / 2)
-        drawing.port(MET4, net, left + 0.5, y)
-
-    return drawing.layout
+    return layout
 
 
 if __name__ == "__main__":
