@@ -1,4 +1,4 @@
-* rotatingtap array bench: tap, Cf and integrator-input capacitances of rt_array from .ac currents
+* rotatingtap array bench: tap, Cf, integrator-input and mirror-pair capacitances of rt_array from .ac currents
 
 .param level=0.6
 
@@ -16,16 +16,16 @@ vfop fop 0 dc {level} ac 0
 vfon fon 0 dc {level} ac 0
 vfip fip 0 dc {level} ac 0
 vfin fin 0 dc {level} ac 0
-vtp0 tp0 0 dc {level}
-vtp1 tp1 0 dc {level}
-vtp2 tp2 0 dc {level}
-vtp3 tp3 0 dc {level}
-vtp4 tp4 0 dc {level}
-vtn0 tn0 0 dc {level}
-vtn1 tn1 0 dc {level}
-vtn2 tn2 0 dc {level}
-vtn3 tn3 0 dc {level}
-vtn4 tn4 0 dc {level}
+vtp0 tp0 0 dc {level} ac 0
+vtp1 tp1 0 dc {level} ac 0
+vtp2 tp2 0 dc {level} ac 0
+vtp3 tp3 0 dc {level} ac 0
+vtp4 tp4 0 dc {level} ac 0
+vtn0 tn0 0 dc {level} ac 0
+vtn1 tn1 0 dc {level} ac 0
+vtn2 tn2 0 dc {level} ac 0
+vtn3 tn3 0 dc {level} ac 0
+vtn4 tn4 0 dc {level} ac 0
 
 .control
 let omega = 2*pi*1e6
@@ -64,6 +64,34 @@ ac lin 1 1e6 1e6
 let c_input_p = -imag(i(vfip))/omega - imag(i(vfop))/omega
 let c_input_n = -imag(i(vfin))/omega - imag(i(vfon))/omega
 print c_input_p c_input_n
+
+* TAP TOPS
+* One top plate at a time, so that its couplings to the other tops count: the drive current less the
+* current of its own bottom plate.
+alter vfip acmag = 0
+alter vfin acmag = 0
+foreach side p n
+  foreach k 0 1 2 3 4
+    alter vt{$side}{$k} acmag = 1
+    ac lin 1 1e6 1e6
+    let c_top{$k}_{$side} = -imag(i(vt{$side}{$k}))/omega - imag(i(vb{$side}))/omega
+    print c_top{$k}_{$side}
+    alter vt{$side}{$k} acmag = 0
+  end
+end
+
+* BUFFER TO INTEGRATOR OUTPUT COUPLING
+alter vbp acmag = 1
+ac lin 1 1e6 1e6
+let c_bp_fop = imag(i(vfop))/omega
+let c_bp_fon = imag(i(vfon))/omega
+print c_bp_fop c_bp_fon
+alter vbp acmag = 0
+alter vbn acmag = 1
+ac lin 1 1e6 1e6
+let c_bn_fop = imag(i(vfop))/omega
+let c_bn_fon = imag(i(vfon))/omega
+print c_bn_fop c_bn_fon
 .endc
 
 .end

@@ -13,7 +13,9 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
-        caps = array.read_capacitances((Path(folder) / "run.log").read_text())
+        log = (Path(folder) / "run.log").read_text()
+        caps = array.read_capacitances(log)
+        worst_pair, asymmetry = array.asymmetry(array.read_parasitics(log))
         weights = array.weights(caps)
         atten = array.atten_db(weights)
         ratio = array.stopband_ratio(weights)
@@ -34,6 +36,11 @@ def main():
         print(f"weight{k} = {g:.10f}")
     print(f"cf_ff = {sum(caps.cf) / 2 * 1e15:.6f}")
     print(f"sigma_unit = {sigma_unit:.6e}")
+    if asymmetry > 0:
+        print(f"note: the P and N halves differ most in the {worst_pair}")
+    else:
+        print("note: the P and N halves agree in every mirror pair")
+    print(f"asymmetry_ff = {asymmetry * 1e15:.6f}")
     print(f"re_norm = {ratio.real / sigma_re:.6f}")
     print(f"im_norm = {ratio.imag / sigma_im:.6f}")
     return 0

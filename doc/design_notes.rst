@@ -82,6 +82,55 @@ Noise
      at tt (noise bench, ``signoff sim ... noise --corner tt``). The plan's own target of 240 uVrms is not
      met; the buffer term (165 uVrms, tap 2 read) is now the largest.
 
+Capacitor array
+---------------
+
+Figures in this section are from the array bench on the extracted array (tt, ss and ff agree to the printed
+digit) and from the loop bench of the filter configuration, which simulates that extraction.
+
+- The first drawing was one block of 8 by 6 units with the twelve top-plate buses above it, the tn buses
+  farther out than the tp buses, and the four bottom-plate buses below it, crossed by the risers of the
+  other columns. Its two halves extracted differently (table below), and the buffer outputs coupled to the
+  integrator outputs by up to 7.4 fF. Such a difference turns differential signal into common mode, and
+  the loop bench printed no differential margin of either amplifier at tt with lp = 0.
+- The array is now two blocks of 8 by 3 units, each in its own dummy ring, around one band that holds all
+  sixteen buses on m2 under a vss m3 plane. The upper block and the P rows of the band are the lower block
+  and the N rows turned by a half turn with the sides exchanged, so each P-side parasitic is the image of
+  its N-side mirror. Each group of each side stays on the centre, since the lower block holds equal
+  coordinate sums of P and N units for every group. The bench's ``asymmetry_ff``, the largest P/N
+  difference over the pairs below, reads 0 fF against the first drawing's 8.24 fF (tap 0 top), and the
+  array_symmetry row holds it under 0.05 fF.
+- The buses now span only their own drops, and every vertical between two vss shields 0.6 um away, so each
+  tap top is lower than before. The three Cf units of a column share one track, joined by an m4 spine over
+  their own plates. That took about 5 fF off the integrator input and raised the fip-fop coupling from 4.4
+  to 10.9 fF, a Cf 0.36% larger on both sides.
+- The shielded bottom-plate risers cut the buffer to integrator output coupling, but raise bp and bn to
+  ground from 44 to 106 fF and fop and fon from 39 to 87 fF. The buffer's least read margin at tt went from
+  81.7 to 80.8 degrees, and the noise estimate at tt from 272.73 to 273.36 uVrms.
+
+============================  ================  ================  ================
+Mirror pair, fF               first drawing, P  first drawing, N  now, P and N
+============================  ================  ================  ================
+tap 0 top                     53.37             45.13             9.76
+tap 1 top                     73.58             78.30             45.52
+tap 2 top                     84.35             89.91             62.70
+tap 3 top                     66.64             70.62             52.24
+tap 4 top                     43.81             36.33             10.80
+Cf top (integrator input)     53.80             46.98             45.06
+bp-fop against bn-fon         7.38              5.60              0.00
+bp-fon against bn-fop         0.50              6.48              0.14
+============================  ================  ================  ================
+
+=========================  ======  ======  ======
+Loop bench, lp = 0         tt      ff      ss
+=========================  ======  ======  ======
+buffer_pm_deg              80.77   80.47   81.18
+buffer_cm_pm_deg           65.97   68.98   68.99
+integrator_pm_deg          87.08   86.80   87.39
+integrator_cm_pm_deg       84.23   84.50   79.79
+tail_room_mv               654.97  866.35  413.35
+=========================  ======  ======  ======
+
 Filter bench
 ------------
 

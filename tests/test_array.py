@@ -28,6 +28,16 @@ def deck_output(taps=(1, 3, 4, 3, 1), cf=12, cf_n=None, unit=150e-15):
     return values
 
 
+def parasitic_output(tops=(10, 45, 62, 52, 11), input_ff=45.0, same=0.0, cross=0.14):
+    values = {}
+    for side in "pn":
+        values.update({f"c_top{k}_{side}": value * 1e-15 for k, value in enumerate(tops)})
+    values.update({"c_input_p": input_ff * 1e-15, "c_input_n": input_ff * 1e-15,
+                   "c_bp_fop": same * 1e-15, "c_bn_fon": same * 1e-15,
+                   "c_bp_fon": cross * 1e-15, "c_bn_fop": cross * 1e-15})
+    return values
+
+
 # KNOWN ANSWERS
 def test_nominal_passband_is_minus_half_a_decibel():
     assert 20 * math.log10(abs(array.response(NOMINAL, array.PASSBAND))) == pytest.approx(-0.5033, abs=1e-4)
@@ -91,24 +101,69 @@ def test_empty_deck_output_fails():
         array.read_capacitances("")
 
 
-def test_missing_capacitance_fails():
-    values = deck_output()
-    del values["c_cf_n"]
-    with pytest.raises(ValueError, match="no value for c_cf_n"):
-        array.read_capacitances(printed(values))
+# MIRROR PAIRS
+def test_mirrored_halves_show_no_asymmetry():
+    assert array.asymmetry(array.read_parasitics(printed(parasitic_output())))[1] == 0.0
 
 
-def test_garbled_capacitance_fails():
-    text = printed(deck_output()).replace("c_tap3_p = 4.5", "c_tap3_p = 4.5x")
+# Each case raises some figures by fF and names the pair that must come out worst, with its difference.
+MISMATCHES = [
+    pytest.param({"c_top2_p": 0.3, "c_bn_fop": 0.1}, "tap 2 top", 0.3, id="tap-p-larger"),
+    pytest.param({"c_top2_n": 0.3, "c_bp_fon": 0.1}, "tap 2 top", 0.3, id="tap-n-larger"),
+    pytest.param({"c_bp_fon": 2.0, "c_top4_n": 1.0}, "bp-fon against bn-fop", 2.0, id="cross-p-larger"),
+    pytest.param({"c_bn_fop": 2.0, "c_top4_p": 1.0}, "bp-fon against bn-fop", 2.0, id="cross-n-larger"),
+    pytest.param({"c_bp_fop": 0.6, "c_input_n": 0.2}, "bp-fop against bn-fon", 0.6, id="same-p-larger"),
+    pytest.param({"c_input_p": 0.5}, "Cf top", 0.5, id="cf-p-larger"),
+    pytest.param({"c_input_n": 0.5}, "Cf top", 0.5, id="cf-n-larger"),
+]
+
+
+@pytest.mark.parametrize("raised, pair, difference_ff", MISMATCHES)
+def test_worst_pair_is_found_with_either_side_larger(raised, pair, difference_ff):
+    values = parasitic_output()
+    for name, step_ff in raised.items():
+        values[name] += step_ff * 1e-15
+    name, value = array.asymmetry(array.read_parasitics(printed(values)))
+    assert name == pair
+    assert value == pytest.approx(difference_ff * 1e-15, rel=1e-6)
+
+
+def test_rounding_below_zero_reads_as_no_coupling():
+    values = parasitic_output(same=0.0)
+    values["c_bp_fop"] = -1.5e-32
+    values["c_bn_fon"] = 1.5e-32
+    assert array.asymmetry(array.read_parasitics(printed(values)))[1] < 1e-30
+
+
+# SPOILED DECK OUTPUT
+# Each reader with its deck output and the figure that the failure tests spoil.
+READERS = [
+    pytest.param(array.read_capacitances, deck_output, "c_tap1_n", id="capacitances"),
+    pytest.param(array.read_parasitics, parasitic_output, "c_bn_fop", id="parasitics"),
+]
+
+
+@pytest.mark.parametrize("reader, output, name", READERS)
+def test_missing_figure_fails(reader, output, name):
+    values = output()
+    del values[name]
+    with pytest.raises(ValueError, match=f"no value for {name}"):
+        reader(printed(values))
+
+
+@pytest.mark.parametrize("reader, output, name", READERS)
+def test_garbled_figure_fails(reader, output, name):
+    text = printed(output()).replace(f"{name} = ", f"{name} = x")
     with pytest.raises(ValueError, match="not a number"):
-        array.read_capacitances(text)
+        reader(text)
 
 
-def test_negative_capacitance_fails():
-    values = deck_output()
-    values["c_tap1_n"] = -values["c_tap1_n"]
-    with pytest.raises(ValueError, match="c_tap1_n"):
-        array.read_capacitances(printed(values))
+@pytest.mark.parametrize("reader, output, name", READERS)
+def test_negative_figure_fails(reader, output, name):
+    values = output()
+    values[name] = -values[name] - 0.2e-15
+    with pytest.raises(ValueError, match=name):
+        reader(printed(values))
 
 
 # DECK ON NETLISTS
@@ -132,6 +187,24 @@ def test_deck_on_extracted_stand_in(tmp_path):
     assert caps.cf == pytest.approx((12 * UNIT + 1.5e-15, 12 * UNIT), rel=1e-5)
     dummy = 0.5e-15 * UNIT / (0.5e-15 + UNIT)
     assert caps.input == pytest.approx(((6.2 + 0.8 + 0.4) * 1e-15 + dummy, 6.6e-15), rel=1e-5)
+
+
+def test_schematic_halves_are_mirrored(tmp_path):
+    text = array.standalone_deck(array.DECK.read_text(), CASES / "mim_plain.spice", ROOT / "cells" / "rt_array.spice")
+    parasitics = array.read_parasitics(ngspice.run(text, "array", tmp_path))
+    assert array.asymmetry(parasitics)[1] == pytest.approx(0.0, abs=1e-21)
+
+
+def test_stand_in_mismatch_is_read_by_pair(tmp_path):
+    text = array.standalone_deck(array.DECK.read_text(), CASES / "mim_plain.spice", CASES / "rt_array_extracted.spice")
+    parasitics = array.read_parasitics(ngspice.run(text, "array", tmp_path))
+    assert parasitics.tops[2] == pytest.approx((0.4e-15, 0.0), abs=1e-21)
+    assert parasitics.tops[1] == pytest.approx((0.0, 0.7e-15), abs=1e-21)
+    assert parasitics.tops[0] == pytest.approx((0.0, 0.0), abs=1e-21)
+    assert parasitics.cross_side == pytest.approx((0.0, 0.0), abs=1e-21)
+    name, value = array.asymmetry(parasitics)
+    assert name == "Cf top"
+    assert value == pytest.approx(parasitics.input[0] - 6.6e-15, rel=1e-9)
 
 
 def test_deck_on_netlist_without_array_fails(tmp_path):

@@ -15,6 +15,9 @@ STOPBAND = 1 / 3
 # DC gain is taken at this share, so that a nominal array gives a finite lower bound.
 RESOLUTION = 1e-9
 
+# A difference of two currents can come out a few 1e-32 F below zero where there is no coupling.
+NOISE_FLOOR = 1e-21
+
 DECK = Path(__file__).resolve().parents[2] / "benches" / "array.sp"
 
 
@@ -23,6 +26,14 @@ class Capacitances:
     taps: tuple   # (p, n) for each tap, F
     cf: tuple     # (p, n), F
     input: tuple  # Cf top plate to everything but the Cf bottom plate, (p, n), F
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    tops: tuple        # each tap top to everything but its own bottom plate, (p, n) for each tap, F
+    input: tuple       # Cf top to everything but the Cf bottom plate, (p, n), F
+    same_side: tuple   # buffer to integrator output coupling on one side, (bp-fop, bn-fon), F
+    cross_side: tuple  # the same across the sides, (bp-fon, bn-fop), F
 
 
 def figure_names():
@@ -41,6 +52,25 @@ def read_capacitances(text):
         taps=tuple((values[f"c_tap{k}_p"], values[f"c_tap{k}_n"]) for k in range(TAP_COUNT)),
         cf=(values["c_cf_p"], values["c_cf_n"]),
         input=(values["c_input_p"], values["c_input_n"]),
+    )
+
+
+def parasitic_names():
+    tops = [f"c_top{k}_{side}" for side in SIDES for k in range(TAP_COUNT)]
+    return tops + ["c_input_p", "c_input_n", "c_bp_fop", "c_bn_fon", "c_bp_fon", "c_bn_fop"]
+
+
+def read_parasitics(text):
+    """The mirror-pair parasitics from what the array deck printed."""
+    values = parse_figures(text, parasitic_names())
+    for name, value in values.items():
+        if value < -NOISE_FLOOR:
+            raise ValueError(f"{name} = {value:g} F cannot be a capacitance of the array")
+    return Parasitics(
+        tops=tuple((values[f"c_top{k}_p"], values[f"c_top{k}_n"]) for k in range(TAP_COUNT)),
+        input=(values["c_input_p"], values["c_input_n"]),
+        same_side=(values["c_bp_fop"], values["c_bn_fon"]),
+        cross_side=(values["c_bp_fon"], values["c_bn_fop"]),
     )
 
 
@@ -88,3 +118,19 @@ def atten_db(weights):
     residual = max(abs(stopband_ratio(weights)), RESOLUTION)
     passband = abs(response(weights, PASSBAND) / response(weights, 0.0))
     return 20 * math.log10(passband / residual)
+
+
+# MIRROR PAIRS
+def mirror_pairs(parasitics):
+    """(name, P value, N value) of each parasitic that the two halves must share."""
+    pairs = [(f"tap {k} top", *pair) for k, pair in enumerate(parasitics.tops)]
+    pairs.append(("Cf top", *parasitics.input))
+    pairs.append(("bp-fop against bn-fon", *parasitics.same_side))
+    pairs.append(("bp-fon against bn-fop", *parasitics.cross_side))
+    return pairs
+
+
+def asymmetry(parasitics):
+    """(name, |P - N| in F) of the pair that differs most."""
+    name, p, n = max(mirror_pairs(parasitics), key=lambda pair: abs(pair[1] - pair[2]))
+    return name, abs(p - n)
