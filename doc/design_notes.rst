@@ -99,8 +99,8 @@ Figures in this section are from the loop bench on the schematic (earlier design
   loop gain from 305 to 104 with the margins unchanged. The loop bench now measures each differential loop
   with the sink gates held at AC ground, so the common-mode loop is open, and the common-mode loop in runs of
   its own. On the schematic the old and new bench agree to the digit (ss with lp = 1: 77.08 and 52.31
-  degrees). An exact P/N mirror of the array is not possible with one bottom net in each column and every
-  group centred, and no further redraw was made.
+  degrees). The array was then redrawn with halves that extract alike (Capacitor array, below), and on it
+  the earlier bench gives every margin again (buffer 80.8 and integrator 87.1 degrees at tt with lp = 0).
 
 Noise
 -----

@@ -175,7 +175,8 @@ The landed design was read cell by cell and the filter was run at points that CI
        differential injection, which assumed that the two modes do not mix, gave no margin in most
        configurations.
      - medium
-     - The differential loop is measured with the common-mode loop held open at the sink gates. On the
-       schematic both methods give the same figures. An exact mirror of the array is not possible with one
-       bottom net a column and every group centred, so the imbalance stays.
-     - Rows ``buffer_pm`` and ``integrator_pm`` on the extracted array, in CI.
+     - The array is redrawn as two blocks, one the half-turn image of the other with the sides exchanged,
+       so every P parasitic equals its N mirror. The loop bench also measures each differential loop with
+       the common-mode loop held open at the sink gates, which gives the same figures on the schematic.
+     - Row ``array_symmetry`` (largest P/N difference of the measured parasitics, at most 0.05 fF) in
+       signoff/rt_array.toml, and rows ``buffer_pm`` and ``integrator_pm`` on the extracted array, in CI.

@@ -132,14 +132,15 @@ everything that failed stands in `signoff/pending`, with its reason.
   the array GDS and made one fast-mode filter run at tt in 667 s of wall time, with seven other filter runs
   sharing the 8 cores (ngspice 653 s). It printed -0.603 dB at fs/20, THD -82.7 dBc, 74.6 dB at fs/3 and
   fir_error -38.8 dB on the extracted array. The datasheet plots come from that run.
-- Drawn array. `signoff run signoff/rt_array.toml` passes DRC (KLayout and Magic), LVS (48 devices, 17 ports)
-  and its rows. The extraction keeps every unit its own device (80 MIM instances with the 32 dummies, no m or
-  mult), and the centroid bench checks that count against the GDS trace. The P and N halves differ by up to
-  20% in their parasitics (doc/design_notes.rst, Amplifier), so the loop bench measures each differential
-  loop with the common-mode loop held open.
+- Drawn array. `signoff run signoff/rt_array.toml` passes DRC (KLayout and Magic), LVS and its rows. The
+  extraction keeps every unit its own device (no m or mult), and the centroid bench checks that count against
+  the GDS trace. The two halves are half-turn images of each other, so every P parasitic equals its N mirror.
+  A first drawing whose halves differed by up to 20% made the loop bench's differential injection fail
+  (doc/design_notes.rst, Amplifier), and the loop bench now measures each differential loop with the
+  common-mode loop held open.
 - Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
-  netlist by an .ac measurement. With the extracted array at tt it gives 272.73 uVrms (the Cf-top parasitic is
-  53.8 fF, against the 18 fF wire estimate of the schematic). At ff and at the hot crossings it reads 317 to
+  netlist by an .ac measurement. With the extracted array at tt it gives 273.36 uVrms (the Cf-top parasitic is
+  45.1 fF, against the 18 fF wire estimate of the schematic). At ff and at the hot crossings it reads 317 to
   350 uVrms on the schematic array, where the specification sets no noise limit (doc/crossings.rst).
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
