@@ -26,31 +26,39 @@ enter the coefficients.
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and estimated wire loads, in the
-`signoff run signoff/rotatingtap.toml` that `make test` makes (its table, `build/signoff/rotatingtap/spec/table.md`,
-copied here as that run printed it). The run's verdict is SIGNOFF OPEN: every row that is not measured stands in
-`signoff/pending`. The unit array is not drawn yet, so the rows that the specification sets on the extracted
-array are judged here on its schematic. No figure comes from the model or from an extracted layout.
+The tables below are the two `signoff run` tables of `bash .ci/run` (`make test`) in a fresh clone of commit
+3e1ad43 beside the shared folder, with an empty HOME, copied as that run printed them
+(`build/signoff/NAME/spec/table.md`). Every block is simulated from its schematic netlist, with junction areas
+and estimated wire loads, except rt_array, which is drawn and simulated from its extraction in every bench of
+both configurations. signoff labels the filter rows "on the schematic" because the other blocks are not drawn.
+No figure comes from the model, which is not built yet.
+
+The filter configuration ends in SIGNOFF OPEN: 21 of its 28 items are met, and the seven rows that are not
+measured (model, logic and flow) stand in `signoff/pending`. The stretch THD row at the hot low-supply crossing
+is missed (-65.0 against -70 dBc) and gates nothing. The array's own configuration ends in SIGNOFF PASS, with
+DRC, LVS, extraction and the planted layout fault.
+
+signoff/rotatingtap.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.60075 | dB | ff | -0.60075 | -0.58046 | met on the schematic |
-| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 74.961 | dB | ss | 74.961 | 77.2 | met on the schematic |
-| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 75.939 | dB | ss lp=1 | 75.939 | 77.018 | met on the schematic |
-| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 69.871 | dB | tt sample 5 | 69.871 | 84.607 | met on the schematic |
-| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -77.843 | dBc | ff | -84.55 | -77.843 | met on the schematic |
-| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 288.32 | uVrms | tt | 288.32 | 288.32 | met on the schematic |
-| Supply power, fast mode (1 MS/s) | at most 4 | 0.92492 | mW | tt | 0.92492 | 0.92492 | met on the schematic |
-| Supply power, low-power mode (250 kS/s) | at most 1.1 | 0.29202 | mW | tt lp=1 | 0.29202 | 0.29202 | met on the schematic |
-| Stretch: attenuation at fs/3 at typical | at least 50 | 77.109 | dB | tt | 77.109 | 77.109 | met on the schematic (stretch) |
-| Stretch: THD at fs/20 | at most -70 | -77.843 | dBc | ff | -84.55 | -77.843 | met on the schematic (stretch) |
-| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -40.77 | dB | tt | -40.77 | -40.77 | met on the schematic |
-| Output samples against the ideal five-tap response, every corner | at most -30 | -39.048 | dB | ff | -41.052 | -39.048 | met on the schematic |
-| Readout buffer differential loop phase margin, least over its phase configurations | at least 60 | 76.921 | deg | tt lp=1 | 76.921 | 79.37 | met on the schematic |
-| Readout buffer common-mode loop phase margin, least over its phase configurations | at least 45 | 53.744 | deg | ss lp=1 | 53.744 | 60.366 | met on the schematic |
-| Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 86.427 | deg | ff lp=1 | 86.427 | 87.252 | met on the schematic |
-| Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 79.625 | deg | ss lp=0 | 79.625 | 86.185 | met on the schematic |
-| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5167 | us | ss | 6.0082 | 8.5167 | met on the schematic |
+| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.65566 | dB | ff | -0.65566 | -0.62676 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 73.213 | dB | ss | 73.213 | 75.094 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 74.039 | dB | ss lp=1 | 74.039 | 74.879 | met on the schematic |
+| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 69.324 | dB | tt sample 2 | 69.324 | 82.997 | met on the schematic |
+| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -79.06 | dBc | ff | -83.193 | -79.06 | met on the schematic |
+| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 270.99 | uVrms | tt | 270.99 | 270.99 | met on the schematic |
+| Supply power, fast mode (1 MS/s) | at most 4 | 0.926 | mW | tt | 0.926 | 0.926 | met on the schematic |
+| Supply power, low-power mode (250 kS/s) | at most 1.1 | 0.29227 | mW | tt lp=1 | 0.29227 | 0.29227 | met on the schematic |
+| Stretch: attenuation at fs/3 at typical | at least 50 | 75.094 | dB | tt | 75.094 | 75.094 | met on the schematic (stretch) |
+| Stretch: THD at fs/20 | at most -70 | -79.06 | dBc | ff | -83.193 | -79.06 | met on the schematic (stretch) |
+| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -36.578 | dB | tt | -36.578 | -36.578 | met on the schematic |
+| Output samples against the ideal five-tap response, every corner | at most -30 | -35.195 | dB | ff | -37.002 | -35.195 | met on the schematic |
+| Readout buffer differential loop phase margin, least over its phase configurations | at least 60 | 80.411 | deg | tt lp=1 | 80.411 | 81.275 | met on the schematic |
+| Readout buffer common-mode loop phase margin, least over its phase configurations | at least 45 | 65.853 | deg | ss lp=1 | 65.853 | 71.777 | met on the schematic |
+| Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 86.615 | deg | ff lp=1 | 86.615 | 87.428 | met on the schematic |
+| Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 79.758 | deg | ss lp=0 | 79.758 | 86.51 | met on the schematic |
+| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5134 | us | ss | 6.0082 | 8.5134 | met on the schematic |
 | Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 |  | dB |  |  |  | not measured |
 | Self-checking sequencer bench around the model, mismatched samples | at most 0 |  |  |  |  |  | not measured |
 | Output samples compared by the self-checking bench | at least 60 |  |  |  |  |  | not measured |
@@ -58,11 +66,23 @@ array are judged here on its schematic. No figure comes from the model or from a
 | Routed sequencer: DRC, antenna and unrouted violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Input pair tail headroom, least of both amplifiers | at least 100 | 413.35 | mV | ss | 413.35 | 866.35 | met on the schematic |
+| Input pair tail headroom, least of both amplifiers | at least 100 | 414.05 | mV | ss | 414.05 | 868.53 | met on the schematic |
 | Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 0.51738 | 1.1932 | met on the schematic |
+| Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates, both clock edges | at least 2 | 3.233 | ns | ff | 3.233 | 5.709 | met on the schematic |
+| Least lead of an early phase control falling before its main phase controls, at the switch gates | at least 0.5 | 0.8454 | ns | ff | 0.8454 | 1.536 | met on the schematic |
+| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | met on the schematic |
+| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | missed on the schematic (stretch) |
+| NMOS cascode Vds - Vdsat at the negative output peak, least of both amplifiers, fast hot low-supply crossing | at least 50 | 52.096 | mV | ff temp=105 vdd=1.62 | 52.096 | 52.096 | met on the schematic |
 
-The mismatch row ran eight fixed-seed samples at tt in fast mode. The noise figure is an estimate from .noise
-of each phase configuration plus the sampled kT/C terms, since ngspice has no periodic noise analysis.
+signoff/rt_array.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest distance of a group centroid (taps 0+3, taps 1+4, tap 2, Cf, each side) from the centre of the active units, traced in the built GDS | at most 0.01 | 0 | um | tt | 0 | 0 | met |
+| Attenuation at fs/3 relative to fs/20 of the FIR built from the measured weights | at least 60 | 95.607 | dB | ff | 95.607 | 97.944 | met |
+| Largest P/N difference of the mirror-pair parasitics: each tap top and the Cf top to everything but its own bottom plate, and the buffer to integrator output couplings bp-fop against bn-fon and bp-fon against bn-fop | at most 0.05 | 0 | fF | tt | 0 | 0 | met |
+| Re of H(fs/3)/H(DC) over the predicted sigma, capacitor-only mismatch | at least 0.75, at most 1.3 | 1.0497 |  | tt, sigma of 64 samples | 1.0497 | 1.0497 | met |
+| Im of H(fs/3)/H(DC) over the predicted sigma, capacitor-only mismatch | at least 0.75, at most 1.3 | 0.98032 |  | tt, sigma of 64 samples | 0.98032 | 0.98032 | met |
 
 ## Documents
 
@@ -121,6 +141,12 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
+- CI wall time. The `bash .ci/run` of the tables above took 1499 s (25 minutes) on this machine's 8 cores.
+  Its fifteen filter runs took 137.5 CPU minutes, 550 s a run on average and 613 s at the longest (tt sample 6),
+  with eight sharing the cores. The other benches, as wall time summed over their runs: phases 7.8 minutes
+  (3 runs), loop about 6 minutes (10 runs), startup 0.5 minutes, noise and switch under half a minute each,
+  the two planted faults of the filter configuration 80 s, and the whole array configuration 16 s.
+  On 2 cores CI would take roughly 75 minutes; that case was not run.
 - Filter run cost. The filter bench runs at reltol 1e-4 with trtol = xtrtol = 10 and a TMAX of 10 ns in fast
   mode and 20 ns in low-power mode. On the netlist of the earlier landing this took a tt run from 919 s to 475 s
   in fast mode and from 1149 s to 476 s in lp, and agreed with a reltol 1e-5 run of the same netlist within
