@@ -55,7 +55,8 @@ Sequencer build
 Amplifier
 ---------
 
-Figures in this section are from the loop bench on the schematic (earlier designs in scratch copies of it).
+Figures in this section are from the loop bench on the schematic (earlier designs in scratch copies of it),
+unless a note names another bench or the extracted array.
 
 - The vcp cascode diode was first fed from vbn, which itself depends on vcp, so the local bias had a second
   operating point with no current and every operating point needed gmin stepping. vcp is now fed from a copy
@@ -142,6 +143,12 @@ digit) and from the loop bench of the filter configuration, which simulates that
 - The shielded bottom-plate risers cut the buffer to integrator output coupling, but raise bp and bn to
   ground from 44 to 106 fF and fop and fon from 39 to 87 fF. The buffer's least read margin at tt went from
   81.7 to 80.8 degrees, and the noise estimate at tt from 272.73 to 273.36 uVrms.
+
+- The capacitor-only rows take the standard deviation of 64 fixed-seed samples, and each sample's draws go
+  to the units in the order of the extracted netlist, which Magic sets from the drawing. The Im figure read
+  1.266 on the first drawing, 0.732 on an intermediate one (under the 0.75 bound) and 0.980 on the present
+  one. Rerunning the 64 samples of one netlist with its units in 8 random orders gave 0.88 to 1.12. So a
+  redraw moves this figure by its own sampling spread of about 9%, and the geometry was not tuned on it.
 
 ============================  ================  ================  ================
 Mirror pair, fF               first drawing, P  first drawing, N  now, P and N
