@@ -95,6 +95,12 @@ def test_read_capacitors_from_cells():
     assert noise.read_wire(netlist(), "rt_taps", "cw_sump") == pytest.approx(18e-15)
 
 
+def test_array_at_a_capacitor_corner_passes():
+    scale = 1.14
+    noise.check_design(with_array(noise.read_capacitors(netlist()),
+                                  taps=[c * scale for c in noise.DESIGN["taps"]], cf=noise.DESIGN["cf"] * scale))
+
+
 def test_capacitor_that_disagrees_with_design_fails():
     caps = noise.read_capacitors(netlist(ch_width=12))
     with pytest.raises(ValueError, match="ch p side"):

@@ -123,17 +123,23 @@ def worst_parasitic(pair):
 
 
 def check_design(caps, tolerance=0.02):
-    """Fail when a netlist capacitor is more than the tolerance away from its design value."""
-    expected = {"ch": [DESIGN["ch"]], "taps": list(DESIGN["taps"]), "cf": [DESIGN["cf"]],
-                "load": [DESIGN["load"]]}
-    for key, values in expected.items():
-        found = [caps[key]] if key != "taps" else list(caps[key])
-        for index, (design, pair) in enumerate(zip(values, found)):
-            for side, value in zip("pn", pair):
-                if abs(value - design) > tolerance * design:
-                    label = f"tap {index}" if key == "taps" else key
-                    raise ValueError(f"{label} {side} side is {value * 1e15:.1f} fF in the netlist "
-                                     f"against {design * 1e15:.1f} fF by design")
+    """Fail when a capacitor is more than the tolerance away from its design value.
+
+    Ch and the output load are read from their drawn sizes, so they are held to their values. The array is
+    measured at the corner's capacitor models, so each tap is held to its design ratio to Cf.
+    """
+    for key in ("ch", "load"):
+        for side, value in zip("pn", caps[key]):
+            design = DESIGN[key]
+            if abs(value - design) > tolerance * design:
+                raise ValueError(f"{key} {side} side is {value * 1e15:.1f} fF in the netlist "
+                                 f"against {design * 1e15:.1f} fF by design")
+    for index, (design, pair) in enumerate(zip(DESIGN["taps"], caps["taps"])):
+        for side, value, cf in zip("pn", pair, caps["cf"]):
+            ratio, design_ratio = value / cf, design / DESIGN["cf"]
+            if abs(ratio - design_ratio) > tolerance * design_ratio:
+                raise ValueError(f"tap {index} {side} side is {ratio:.4f} of Cf in the netlist "
+                                 f"against {design_ratio:.4f} by design")
 
 
 # TERMS
