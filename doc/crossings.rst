@@ -51,11 +51,15 @@ crossings`` makes every run and then this document with ``doc/crossings.py``, an
 ``build/crossings``:
 
 - short benches: ``signoff sim crossings/rotatingtap_crossings.toml switch loop startup phases noise --corner
-  NAME``, which runs the loop bench at lp = 0 and 1;
-- filter: ``signoff sim crossings/rotatingtap_crossings.toml filter --corner NAME --samples 0 --at lp=0`` (or
-  ``lp=1``), and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common mode.
+  NAME --at vdd=V --at temp=T``, with the crossing's own supply and temperature, which runs the loop bench at
+  lp = 0 and 1;
+- filter: ``signoff sim crossings/rotatingtap_crossings.toml filter --corner NAME --samples 0 --at lp=0 --at
+  vdd=V --at temp=T`` (or ``lp=1``), and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common
+  mode.
 
-Every figure here comes from the schematic netlists, with junction areas and estimated wire loads.
+Every figure here comes from the netlists that signoff labels schematic: each block from its schematic, with
+junction areas and estimated wire loads, and rt_array from its extraction, since the sign-off configuration
+gives it a layout.
 
 A cell reads "not run" where that run has not been made, and "no value" where the run gave no figure for the
 row. A figure marked "miss" fails a row that holds at every corner. Limits marked typical bind at the typical
@@ -79,155 +83,164 @@ Results
      - project limit
    * - filter
      - ``filter.atten_db`` (dB), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 77.2365
+     - 72.5279
+     - 73.0231
+     - 75.1513
+     - 74.5238
      - at least 40; stretch at least 50 (typical)
      - none
    * - filter
      - ``filter.atten_db`` (dB), lp = 1
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 77.1324
+     - 72.4406
+     - 73.2172
+     - 74.2932
+     - 74.5343
      - at least 40
      - none
    * - filter
      - ``filter.fir_error_db`` (dB), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - -38.8758
+     - -32.8112
+     - -35.3082
+     - -36.2191
+     - -36.5
      - at most -30
      - none
    * - filter
      - ``filter.gain_db`` (dB), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - -0.602693
+     - -0.704266
+     - -0.653558
+     - -0.638566
+     - -0.634195
      - -0.75 to -0.25
      - none
    * - filter
      - ``filter.power_mw`` (mW), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.732744
+     - 1.1852
+     - 0.844597
+     - 0.710855
+     - 1.18554
      - at most 4 (typical)
      - none
    * - filter
      - ``filter.power_mw`` (mW), lp = 1
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.234077
+     - 0.376551
+     - 0.260922
+     - 0.221063
+     - 0.390024
      - at most 1.1 (typical)
      - none
    * - filter
      - ``filter.thd_db`` (dBc), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - -92.7143
+     - -65.0476
+     - -71.3688
+     - -83.074
+     - -83.0355
      - at most -60; stretch at most -70
-     - none
+     - at most -60; stretch at most -70
    * - loop
      - ``loop.buffer_cm_pm_deg`` (deg), lp = 0
-     - 52.0117
-     - 59.9325
-     - 57.1084
-     - 64.1922
-     - 55.3447
+     - 64.7766
+     - 68.8482
+     - 65.3647
+     - 72.155
+     - 67.1704
      - at least 45
      - none
    * - loop
      - ``loop.buffer_cm_pm_deg`` (deg), lp = 1
-     - 53.1086
-     - 60.9906
-     - 54.3988
-     - 56.5229
-     - 57.057
+     - 67.718
+     - 71.7745
+     - 67.145
+     - 67.359
+     - 69.5454
      - at least 45
      - none
    * - loop
      - ``loop.buffer_pm_deg`` (deg), lp = 0
-     - 77.94
-     - 77.4531
-     - 78.3917
-     - 76.1143
-     - 79.7259
+     - 80.5118
+     - 80.1446
+     - 80.4223
+     - 79.1764
+     - 81.8095
      - at least 60
      - none
    * - loop
      - ``loop.buffer_pm_deg`` (deg), lp = 1
-     - 75.6848
-     - 77.655
-     - 77.8752
-     - 75.9316
-     - 78.2471
+     - 79.404
+     - 81.0046
+     - 80.6931
+     - 79.7401
+     - 81.2311
      - at least 60
      - none
    * - loop
+     - ``loop.cascode_room_mv`` (mV)
+     - 286.494
+     - 52.096
+     - 78.0508
+     - 164.104
+     - 184.723
+     - none
+     - at least 50
+   * - loop
      - ``loop.integrator_cm_pm_deg`` (deg), lp = 0
-     - 84.574
-     - 83.5355
-     - 82.0601
-     - 79.4221
-     - 84.4391
+     - 84.8579
+     - 83.8776
+     - 82.4266
+     - 79.4473
+     - 84.6829
      - at least 45
      - none
    * - loop
      - ``loop.integrator_cm_pm_deg`` (deg), lp = 1
-     - 86.5137
-     - 85.9325
-     - 85.8738
-     - 85.1372
-     - 86.2324
+     - 86.7969
+     - 86.3058
+     - 86.184
+     - 85.6017
+     - 86.496
      - at least 45
      - none
    * - loop
      - ``loop.integrator_pm_deg`` (deg), lp = 0
-     - 86.9223
-     - 86.8492
-     - 87.2679
-     - 86.5704
-     - 87.3983
+     - 87.0131
+     - 86.9411
+     - 87.3251
+     - 86.6969
+     - 87.4744
      - at least 60
      - none
    * - loop
      - ``loop.integrator_pm_deg`` (deg), lp = 1
-     - 86.4378
-     - 86.6397
-     - 86.8748
-     - 86.2606
-     - 87.0686
+     - 86.6052
+     - 86.8413
+     - 87.0345
+     - 86.4814
+     - 87.2074
      - at least 60
      - none
    * - loop
      - ``loop.tail_room_mv`` (mV)
-     - 644.352
-     - 631.46
-     - 528.682
-     - 377.474
-     - 926.469
+     - 645.067
+     - 633.611
+     - 530.274
+     - 378.288
+     - 928.276
      - none
      - at least 100
    * - noise
      - ``noise.out_uvrms`` (uVrms)
-     - 234.79
-     - 350.32
-     - 325.58
-     - 260.33
-     - 317.27
+     - 220.61
+     - 328.46
+     - 298.87
+     - 245.43
+     - 296.22
      - at most 300 (typical)
      - none
    * - phases
@@ -250,10 +263,10 @@ Results
      - at least 0.5
    * - startup
      - ``startup.startup_us`` (us)
-     - 7.28508
+     - 7.29113
      - 7.24689
      - 7.21579
-     - 8.4691
+     - 8.47008
      - 5.90915
      - at most 20
      - none
@@ -281,44 +294,44 @@ Results
      - project limit
    * - filter
      - ``filter.atten_db`` (dB), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
+     - 72.4558
+     - 72.6347
+     - 72.9856
+     - 73.0452
      - at least 40; stretch at least 50 (typical)
      - none
    * - filter
      - ``filter.fir_error_db`` (dB), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
+     - -32.8429
+     - -32.7741
+     - -35.3269
+     - -35.2869
      - at most -30
      - none
    * - filter
      - ``filter.gain_db`` (dB), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
+     - -0.703524
+     - -0.705139
+     - -0.653234
+     - -0.653927
      - -0.75 to -0.25
      - none
    * - filter
      - ``filter.power_mw`` (mW), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
+     - 1.18434
+     - 1.18605
+     - 0.843829
+     - 0.845355
      - at most 4 (typical)
      - none
    * - filter
      - ``filter.thd_db`` (dBc), lp = 0
-     - not run
-     - not run
-     - not run
-     - not run
+     - -64.9871
+     - -65.0958
+     - -71.1756
+     - -71.5596
      - at most -60; stretch at most -70
-     - none
+     - at most -60; stretch at most -70
 
 Misses
 ------
@@ -327,6 +340,4 @@ No figure that was run misses a row that holds at every corner.
 
 These figures are past a limit that binds at the typical corner alone:
 
-- ``noise.out_uvrms`` is 350.32 uVrms at ff_hot_low_supply, against at most 300 (typical).
-- ``noise.out_uvrms`` is 325.58 uVrms at ss_hot_low_supply, against at most 300 (typical).
-- ``noise.out_uvrms`` is 317.27 uVrms at ff_high_passives, against at most 300 (typical).
+- ``noise.out_uvrms`` is 328.46 uVrms at ff_hot_low_supply, against at most 300 (typical).

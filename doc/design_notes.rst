@@ -308,12 +308,15 @@ Filter bench
 Crossings
 ---------
 
-The short benches ran once at the five crossings with ``make -j2 crossings-short``, and doc/crossings.rst
-holds every figure. Every row that holds at every corner is met there. The filter has not been run at the
-crossings yet.
+Every bench ran once at the five crossings with ``make -j8 crossings`` on the redrawn array, and
+doc/crossings.rst holds every figure. Every row that holds at every corner is met there, the filter
+included. The least THD at fs/20 is -65.0 dBc at ff, 105 C, 1.62 V in fast mode (-65.0 and -65.1 dBc with
+the input common mode 50 mV under and over vcm), where the gain is -0.704 dB and fir_error -32.8 dB. In
+low-power mode the same point reads -78.5 dBc. The ss, 105 C, 1.62 V point reads -71.4 dBc.
 
-- The noise estimate, whose limit the specification sets at typical alone, reads 350, 326 and 317 uVrms at
-  ff, 105 C, 1.62 V, at ss, 105 C, 1.62 V and at ff, 105 C, 1.98 V with high passives, against 288 uVrms
+- The noise estimate, whose limit the specification sets at typical alone, read 350, 326 and 317 uVrms at
+  ff, 105 C, 1.62 V, at ss, 105 C, 1.62 V and at ff, 105 C, 1.98 V with high passives on the schematic
+  array, against 288 uVrms at tt. On the redrawn array they read 328, 299 and 296 uVrms, against 271 uVrms
   at tt. The ff corner itself, also at 105 C, reads 344 uVrms (``signoff sim ... noise --corner tt,ff``),
   so the rise comes with temperature rather than with the crossing. The kT/C terms grow by sqrt(378/300),
   12%, from 27 C to 105 C. The buffer term grows by 8 to 29% and the integrator output term by 9 to 19%,

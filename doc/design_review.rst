@@ -82,8 +82,8 @@ First review
      - At ff, 105 C, 1.62 V the output cascode leaves saturation at the negative peak.
      - medium
      - Output stacks sized for 0.3 V at that crossing.
-     - Crossing runs by ``make crossings``, outside CI, in doc/crossings.rst. The filter runs there have
-       not been made yet.
+     - Crossing runs by ``make crossings``, outside CI, in doc/crossings.rst. Project rows ``thd_hot_low``
+       and ``cascode_room_hot`` at that crossing, in CI (F1).
    * - R11
      - Hold droop at ff, 105 C over 20 us in lp is about 0.4 mV, and floating top plates make leakage depend
        on the signal.

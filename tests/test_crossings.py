@@ -138,7 +138,7 @@ def test_values_land_in_their_mode_and_corner(project, fast, slow):
     assert table_row(text, "``loop.buffer_pm_deg`` (deg), lp = 0")[2:4] == [NOT_RUN, fast]
     assert table_row(text, "``loop.buffer_pm_deg`` (deg), lp = 1")[2:4] == [NOT_RUN, slow]
     assert table_row(text, "``phases.gap_ns``")[2:4] == [NOT_RUN, "3.2"]
-    assert "schematic netlists" in text
+    assert "rt_array from its extraction" in text
 
 
 def test_filter_mode_from_its_folder(project):

@@ -289,16 +289,17 @@ def _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_n
         "crossings-short`` or ``make crossings-filter`` makes one half. Each run is one ``signoff sim`` "
         "with its own folder under ``build/crossings``:")
     out += textwrap.wrap(
-        f"- short benches: ``signoff sim {config_name} switch loop startup phases noise --corner NAME``, "
-        "which runs the loop bench at lp = 0 and 1;", 110, subsequent_indent="  ", break_on_hyphens=False)
+        f"- short benches: ``signoff sim {config_name} switch loop startup phases noise --corner NAME --at vdd=V --at temp=T``, "
+        "with the crossing's own supply and temperature, which runs the loop bench at lp = 0 and 1;", 110, subsequent_indent="  ", break_on_hyphens=False)
     out += textwrap.wrap(
-        f"- filter: ``signoff sim {config_name} filter --corner NAME --samples 0 --at lp=0`` (or "
+        f"- filter: ``signoff sim {config_name} filter --corner NAME --samples 0 --at lp=0 --at vdd=V --at temp=T`` (or "
         "``lp=1``), and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common mode.", 110,
         subsequent_indent="  ", break_on_hyphens=False)
     out.append("")
     if netlists == {"schematic"}:
-        out += _paragraph("Every figure here comes from the schematic netlists, with junction areas and "
-                          "estimated wire loads.")
+        out += _paragraph("Every figure here comes from the netlists that signoff labels schematic: each block "
+                          "from its schematic, with junction areas and estimated wire loads, and rt_array from "
+                          "its extraction, since the sign-off configuration gives it a layout.")
     elif netlists:
         out += _paragraph(f"The figures come from these netlists: {', '.join(sorted(netlists))}.")
     out += _paragraph(

@@ -164,6 +164,10 @@ everything that failed stands in `signoff/pending`, with its reason.
   A first drawing whose halves differed by up to 20% made the loop bench's differential injection fail
   (doc/design_notes.rst, Amplifier), and the loop bench now measures each differential loop with the
   common-mode loop held open.
+- Crossings. `make -j8 crossings` ran every short bench and the filter in both modes at the five crossings,
+  and at both ends of the input common mode at the two hot low-supply points, on the redrawn array
+  (doc/crossings.rst). Every row that holds at every corner is met there. The least THD is -65.0 dBc at ff,
+  105 C, 1.62 V in fast mode, where the gain is -0.704 dB.
 - Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
   netlist by an .ac measurement. With the extracted array at tt it gives 273.36 uVrms (the Cf-top parasitic is
   45.1 fF, against the 18 fF wire estimate of the schematic). At ff and at the hot crossings it reads 317 to
