@@ -396,7 +396,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       set modes = ( cm )
 
 * Differential injection
-* The drawn array's P and N halves differ by up to 20% in their parasitics, which mixes the two modes, so the
+* Any P/N imbalance of the drawn array's parasitics mixes the two modes (a first drawing differed by 20%), so the
 * differential loop is measured with the sink gates held at AC ground, the common-mode loop open.
       if $dm = 1
         alter chold_{$tag} = 1
