@@ -27,8 +27,8 @@ enter the coefficients.
 ## Results
 
 The tables below are the two `signoff run` tables of `bash .ci/run` (`make test`) in a fresh clone of commit
-3e1ad43 beside the shared folder, with an empty HOME, copied as that run printed them
-(`build/signoff/NAME/spec/table.md`). Every block is simulated from its schematic netlist, with junction areas
+892f258 beside the shared folder, with an empty HOME, copied as that run printed them
+(`build/signoff/NAME/spec/table.md`). An earlier CI run of 3e1ad43 printed the same two tables. Every block is simulated from its schematic netlist, with junction areas
 and estimated wire loads, except rt_array, which is drawn and simulated from its extraction in every bench of
 both configurations. signoff labels the filter rows "on the schematic" because the other blocks are not drawn.
 No figure comes from the model, which is not built yet.
@@ -141,12 +141,13 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
-- CI wall time. The `bash .ci/run` of the tables above took 1499 s (25 minutes) on this machine's 8 cores.
-  Its fifteen filter runs took 137.5 CPU minutes, 550 s a run on average and 613 s at the longest (tt sample 6),
-  with eight sharing the cores. The other benches, as wall time summed over their runs: phases 7.8 minutes
-  (3 runs), loop about 6 minutes (10 runs), startup 0.5 minutes, noise and switch under half a minute each,
-  the two planted faults of the filter configuration 80 s, and the whole array configuration 16 s.
-  On 2 cores CI would take roughly 75 minutes; that case was not run.
+- CI wall time. The `bash .ci/run` of the tables above took 1400 s (23 minutes) on this machine's 8 cores, and
+  the one of 3e1ad43 took 1499 s. In the 892f258 run the fifteen filter runs took 125.4 CPU minutes, 502 s a
+  run on average and 556 s at the longest (ss, lp), with eight sharing the cores. In the 3e1ad43 run, as wall
+  time summed over their runs, the phases bench took 7.8 minutes (3 runs), the loop bench about 6 minutes
+  (10 runs), startup 0.5 minutes, noise and switch under half a minute each, the two planted faults of the
+  filter configuration 80 s, and the whole array configuration 16 s. On 2 cores CI would take roughly
+  70 minutes; that case was not run.
 - Filter run cost. The filter bench runs at reltol 1e-4 with trtol = xtrtol = 10 and a TMAX of 10 ns in fast
   mode and 20 ns in low-power mode. On the netlist of the earlier landing this took a tt run from 919 s to 475 s
   in fast mode and from 1149 s to 476 s in lp, and agreed with a reltol 1e-5 run of the same netlist within
