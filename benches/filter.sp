@@ -9,8 +9,8 @@
 .include ../cells/rt_taps.spice
 .include ../cells/rt_array.spice
 
-* The d_cosim bridges would make ngspice drop trtol to 1 for the whole circuit; xtrtol keeps the
-* analog truncation error control, checked against a reltol 1e-5 run.
+* With the d_cosim bridges present ngspice lowers trtol to xtrtol, 1 by default, for the whole circuit. Both are
+* set to 10, which halves the run and agrees with a reltol 1e-5 run of the same netlist.
 .options reltol=1e-4 trtol=10 xtrtol=10
 .param vdd=1.8
 .param lp=0

@@ -9,8 +9,8 @@ HOT_LOW_SUPPLY    := ff_hot_low_supply ss_hot_low_supply
 SHORT_BENCHES     := switch loop startup phases noise
 CROSSINGS_DOC     := $(PYTHON) doc/crossings.py --runs $(CROSSINGS_DIR) --out doc/crossings.rst
 
-# Each filter run names its crossing's own supply and temperature, so the rows that set them for the hot
-# low-supply point add no second run.
+# Each run names its crossing's own supply and temperature, as in the configuration, so the rows that set
+# them for the hot low-supply point add no second run.
 POINT_ss_cold_high_supply := --at vdd=1.98 --at temp=-40
 POINT_ff_hot_low_supply   := --at vdd=1.62 --at temp=105
 POINT_ss_hot_low_supply   := --at vdd=1.62 --at temp=105

@@ -171,7 +171,8 @@ everything that failed stands in `signoff/pending`, with its reason.
   105 C, 1.62 V in fast mode, where the gain is -0.704 dB.
 - Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
   netlist by an .ac measurement. With the extracted array at tt it gives 273.36 uVrms (the Cf-top parasitic is
-  45.1 fF, against the 18 fF wire estimate of the schematic). At ff and at the hot crossings it reads 317 to
-  350 uVrms on the schematic array, where the specification sets no noise limit (doc/crossings.rst).
+  45.1 fF, against the 18 fF wire estimate of the schematic). At the hot crossings it reads 296 to 328 uVrms
+  (`make -j8 crossings`, doc/crossings.rst), and 344 uVrms at the ff corner on the schematic array, where the
+  specification sets no noise limit.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
