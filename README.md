@@ -170,7 +170,7 @@ everything that failed stands in `signoff/pending`, with its reason.
   (doc/crossings.rst). Every row that holds at every corner is met there. The least THD is -65.0 dBc at ff,
   105 C, 1.62 V in fast mode, where the gain is -0.704 dB.
 - Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
-  netlist by an .ac measurement. With the extracted array at tt it gives 273.36 uVrms (the Cf-top parasitic is
+  netlist by an .ac measurement. With the extracted array at tt it gives 270.99 uVrms in the CI run of 892f258 (the Cf-top parasitic is
   45.1 fF, against the 18 fF wire estimate of the schematic). At the hot crossings it reads 296 to 328 uVrms
   (`make -j8 crossings`, doc/crossings.rst), and 344 uVrms at the ff corner on the schematic array, where the
   specification sets no noise limit.
