@@ -81,16 +81,19 @@ module rt_sequencer (
       end
     end
 
-  // The pin drives lp straight through while the counter is parked, so the bias
-  // already runs in the requested mode when slot 0 starts.
-  assign lp = (slot == IDLE) ? lp_pin : lp_applied;
+  // APPLIED MODE OUTPUT
+  // lp is registered, so it settles with the enables after the rising edge. It follows the
+  // synchronized pin while the counter is parked, so the bias already runs in the requested
+  // mode when slot 0 starts, and is low while rst_n is asserted.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                                  lp <= 1'b0;
+    else if (slot == IDLE)                       lp <= lp_sync;
+    else if (frame_end && lp_sync != lp_applied) lp <= lp_sync;
 
   // PHI1 ENABLES, RISING EDGE
   logic mode_match;
 
-  // The raw pin is compared as well as the synchronized one, so a change just
-  // before slot 5 already withholds valid.
-  assign mode_match = (lp_pin == lp_applied) && (lp_sync == lp_applied);
+  assign mode_match = (lp_sync == lp_applied);
 
   always_ff @(posedge clk or negedge core_rst_n)
     if (!core_rst_n) begin
