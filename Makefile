@@ -9,6 +9,7 @@ all: cosim layout
 include rtl/Makefile.inc
 include layout/Makefile.inc
 include crossings/Makefile.inc
+include flow/Makefile.inc
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -52,6 +52,69 @@ Sequencer build
 - vlnggen's shim gives the first net of a bracketed XSPICE list to the leftmost bit of a vector, so the cosim
   wrapper declares ascending vectors and net n is bit n.
 
+Sequencer flow
+--------------
+
+``flow/run_flow.py`` takes rtl/rt_sequencer.sv through the stock OpenROAD flow on sky130hd (settings in
+flow/config.mk, constraints in flow/rt_sequencer.sdc) and then times the routed block itself. Synthesis gives
+130 cells, placed at 30% utilization on a die of 78.84 um square. The flow repairs the slow and fast corners
+together, from the ss_n40C_1v60 and ff_n40C_1v95 Liberty views. At 1.60 V the ss view at -40 C is slower
+than the one at 100 C, and 1.95 V is the kit's highest supply, just under the specification's 1.98 V.
+
+The constraints follow the Timing section of the architecture:
+
+=============================================  ==========================================================
+Ports                                          Constraint
+=============================================  ==========================================================
+clk                                            6 MHz (166.667 ns)
+en_read, en_samp, en_chg, en_out, valid, lp    settle within 2 ns of the rising edge, never before it
+en_dump, en_rst                                settle within 2 ns of the falling edge, never before it
+rst_n, lp_pin                                  input delay 0.5 ns at most, 0 at least
+every output                                   10 fF load (rt_phases' gated drivers)
+every input                                    0.2 ns transition
+=============================================  ==========================================================
+
+- The 2 ns count from the edge at the clk port, because rt_phases takes the same clk net. The clock tree's
+  latency (0.62 ns at the slow corner) is therefore spent from the 2 ns.
+- rst_n and lp_pin are taken as launched by the chip's control registers on clk. Both are synchronized in the
+  sequencer, but lp follows lp_pin while the counter is parked, so the pin gets 0.5 ns and lp keeps 1.5 ns.
+- The outputs have no port buffers (DONT_BUFFER_PORTS). A buffer cost 0.2 to 0.4 ns of the 2 ns at the slow
+  corner, and the load is 10 fF.
+- With a hold margin of 0.1 ns the flow left 0.02 ns of removal slack on the synchronized reset once the
+  derate below was added. The margin is now 0.25 ns.
+
+Sign-off timing runs OpenSTA in openroad on 6_final.odb, one corner a session, with the SDC, propagated
+clocks, a 5% derate early and late, and the flow's own extraction (6_final.spef from OpenRCX, one nominal
+RC set for both corners). The violations are the detailed router's DRC records (5_route_drc.rpt),
+check_antennas on 6_final.odb, and signal nets of two or more pins without a wire.
+
+Figures of ``signoff sim signoff/rotatingtap.toml flow --corner tt``, on the routed layout with its
+extracted parasitics:
+
+=======================  ========  ========
+Figure                   slow      fast
+=======================  ========  ========
+setup slack (ns)         -0.885    0.827
+hold slack (ns)          0.433     0.208
+=======================  ========  ========
+
+The DRC, antenna and unrouted counts are all 0. The run took 104 s of wall time and 143 s of CPU time
+(130 s user), with the flow on two threads and nothing else running. An earlier run of the same settings
+took 116 s and 164 s, and ``make flow`` printed the same figures.
+
+- The setup miss is lp alone. lp is decoded from the slot register (slot == IDLE) and goes through a mux,
+  and slot resets to 7, so its bits are set-type registers (dfstp). The path is 0.62 ns of clock tree,
+  1.35 ns of register, 0.17 ns of NAND and 0.75 ns of mux, 2.89 ns against 2 ns. The rising clock-to-output
+  delay of dfstp is 1.16 ns at the least load in ss_n40C_1v60 (1.23 and 1.37 ns for the _2 and _4 sizes),
+  so sizing cannot close it, and the flow's repair changed nothing on the path. Every registered enable
+  meets its 2 ns, with 0.214 ns at least (en_dump[3]). lp must be registered in the RTL, or the 2 ns settle
+  lifted from lp, which drives only rt_bias. The row stands in signoff/pending.
+- Runs in scratch work folders with the other settings unchanged: with port buffers in place lp read
+  -1.10 ns, and cell sizing not held to the footprint or larger clock tree clusters moved it by 0.03 ns at
+  most.
+- lp_pin also reaches valid's register through mode_match without synchronization. The SDC times it as a
+  clk-launched input, which holds only if the control registers run on clk.
+
 Amplifier
 ---------
 
