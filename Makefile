@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rotatingtap.toml
 ARRAY_CONFIG := signoff/rt_array.toml
 
-.PHONY: all test filter-tt clean
+.PHONY: all test filter-tt model-sweep clean
 all: cosim layout
 
 include rtl/Makefile.inc
@@ -22,6 +22,13 @@ test: all
 # the rows that set vdd and temp for the hot low-supply crossing.
 filter-tt: all
 	$(SIGNOFF) sim $(CONFIG) filter --corner tt --at lp=0 --at vdd=1.8 --at temp=27 --samples 0
+
+# Full response and a 1024-sample THD on the model, with the block figures of a model bench run at tt.
+MODEL_RUN := build/model_tt
+model-sweep: all
+	rm -rf $(MODEL_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
+	$(PYTHON) doc/model_sweep.py $(MODEL_RUN)/spec/model/tt/model_params.txt doc
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ module model_tb;
   real    tclk      = 1000.0 / 6.0;  // ns
   real    frequency = 50e3;          // Hz
   real    amplitude = 0.4;           // differential peak, V
+  real    phase     = 0.0;           // rad, pi/2 turns the tone into a DC level at zero frequency
   integer frames    = 40;
   integer lp_level  = 0;
   string  out_path  = "model.dat";
@@ -16,6 +17,7 @@ module model_tb;
     void'($value$plusargs("tclk=%f", tclk));
     void'($value$plusargs("frequency=%f", frequency));
     void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("phase=%f", phase));
     void'($value$plusargs("frames=%d", frames));
     void'($value$plusargs("lp=%d", lp_level));
     void'($value$plusargs("out=%s", out_path));
@@ -38,7 +40,7 @@ module model_tb;
     forever begin
       clk = 1'b1;
       #(tclk / 2.0);
-      vin = amplitude * $sin(6.283185307179586 * frequency * $realtime * 1e-9);
+      vin = amplitude * $sin(6.283185307179586 * frequency * $realtime * 1e-9 + phase);
       clk = 1'b0;
       #(tclk / 2.0);
     end

@@ -88,32 +88,34 @@ clocks, a 5% derate early and late, and the flow's own extraction (6_final.spef 
 RC set for both corners). The violations are the detailed router's DRC records (5_route_drc.rpt),
 check_antennas on 6_final.odb, and signal nets of two or more pins without a wire.
 
-Figures of ``signoff sim signoff/rotatingtap.toml flow --corner tt``, on the routed layout with its
-extracted parasitics:
+Figures of ``signoff sim signoff/rotatingtap.toml flow --corner tt`` on the RTL of commit f7f2c3b (lp registered),
+on the routed layout with its extracted parasitics:
 
 =======================  ========  ========
 Figure                   slow      fast
 =======================  ========  ========
-setup slack (ns)         -0.885    0.827
-hold slack (ns)          0.433     0.208
+setup slack (ns)         0.224     1.392
+hold slack (ns)          0.378     0.208
 =======================  ========  ========
 
-The DRC, antenna and unrouted counts are all 0. The run took 104 s of wall time and 143 s of CPU time
-(130 s user), with the flow on two threads and nothing else running. An earlier run of the same settings
-took 116 s and 164 s, and ``make flow`` printed the same figures.
+The DRC, antenna and unrouted counts are all 0. The run took 99 s of wall time and 141 s of CPU time with the
+flow on two threads beside other work.
 
-- The setup miss is lp alone. lp is decoded from the slot register (slot == IDLE) and goes through a mux,
-  and slot resets to 7, so its bits are set-type registers (dfstp). The path is 0.62 ns of clock tree,
-  1.35 ns of register, 0.17 ns of NAND and 0.75 ns of mux, 2.89 ns against 2 ns. The rising clock-to-output
-  delay of dfstp is 1.16 ns at the least load in ss_n40C_1v60 (1.23 and 1.37 ns for the _2 and _4 sizes),
-  so sizing cannot close it, and the flow's repair changed nothing on the path. Every registered enable
-  meets its 2 ns, with 0.214 ns at least (en_dump[3]). lp must be registered in the RTL, or the 2 ns settle
-  lifted from lp, which drives only rt_bias. The row stands in signoff/pending.
-- Runs in scratch work folders with the other settings unchanged: with port buffers in place lp read
-  -1.10 ns, and cell sizing not held to the footprint or larger clock tree clusters moved it by 0.03 ns at
-  most.
-- lp_pin also reaches valid's register through mode_match without synchronization. The SDC times it as a
-  clk-launched input, which holds only if the control registers run on clk.
+- The first flow run missed setup by 0.885 ns at the slow corner, on lp alone. lp was decoded from the slot
+  register (slot == IDLE) through a mux, and slot resets to 7, so its bits are set-type registers (dfstp).
+  The path was 0.62 ns of clock tree, 1.35 ns of register, 0.17 ns of NAND and 0.75 ns of mux, 2.89 ns
+  against 2 ns. The rising clock-to-output delay of dfstp is 1.16 ns at the least load in ss_n40C_1v60
+  (1.23 and 1.37 ns for the _2 and _4 sizes), so sizing could not close it. Every registered enable met its
+  2 ns, with 0.214 ns at least (en_dump[3]). Fix: lp is now a register of its own, reset low, which follows
+  the synchronized pin while the counter is parked and otherwise changes at a frame boundary with the
+  applied mode. It is low while rst_n is asserted, where it used to follow the pin.
+- lp_pin also reached valid's register through mode_match without synchronization, so an lp_pin that is not
+  launched on clk could make valid metastable. mode_match now compares only the synchronized pin. An lp
+  change that arrives in the two clocks before slot 5 then withholds valid one frame later, and the output
+  it lets through was made wholly in the old mode.
+- Runs in scratch work folders on the first RTL, with the other settings unchanged: with port buffers in
+  place lp read -1.10 ns, and cell sizing not held to the footprint or larger clock tree clusters moved it
+  by 0.03 ns at most.
 
 Amplifier
 ---------
@@ -367,6 +369,48 @@ Filter bench
   fast mode; in lp it is 1.2 dB apart, with both values more than 20 dB under the -60 dBc limit. On the
   netlist of this landing the same settings took 449 s at tt and 464 s at ss in fast mode, and 416 s at
   ff, 105 C, 1.62 V.
+
+Model
+-----
+
+rtl/rt_filter_model.sv instantiates rt_sequencer and acts on its enables. At the falling edge that ends phi1
+it samples the input into the pair that en_samp names, reads the pair that en_read names onto the tap that
+en_chg names, and presents the integrator output when en_out is high. At the rising edge that ends phi2 it
+dumps the tap that en_dump names into the integrator, or resets Cf. Each step is the circuit's equation:
+
+- Read: v = x / (1 + (1 + Cin/Ch)/A(v)), the flip-around with the buffer's open-loop gain A, whose inverse
+  rises with the square of the output towards its value at the 0.4 V peak. The unsettled share at the end
+  of phi1 is lost.
+- Dump: charge balance on the integrator input. Cf and the input parasitic keep their charge, the tap brings
+  C_s v, and after the dump the tap keeps C_s times the input error -v/A when it opens.
+- Noise: kT/C of every sample, tap charge and dump and of the Cf reset, the buffer input reset carried by
+  each read, and the noise bench's .noise of each read, dump and the output presentation, from a seeded
+  generator.
+
+The model bench measures the figures at each corner: the noise bench's deck and capacitors (now one
+phase-configuration circuit that both decks include), and a deck of its own that reads each amplifier's
+open-loop gain at its pins with a probe in series with each input, at zero output and at the 0.4 V peaks
+set by sources in the DC feedback path, and its gain over frequency. The settling share is
+exp(-2 pi fc t) with fc where |A| times the configuration's feedback factor falls through 1, and t the half
+slot less the 4 ns non-overlap.
+
+Runs of ``signoff sim signoff/rotatingtap.toml model --corner tt`` (schematic netlists, extracted array):
+
+- With an 18-frame transistor record (12 fitted outputs) the model read -0.6287 dB and the transistors
+  -0.6332 dB, 0.0045 dB apart. Block figures: open-loop gain 323 (buffer) and 324 (integrator), 286 and 287
+  at the peaks, crossovers 76.7 and 23.3 MHz, settling shares 2.5e-17 and 9.2e-6. The run took 411 s of CPU
+  time, 358 s of it the transistor record. The record is now 14 frames (8 fitted outputs), the least that
+  the plan allows, to keep CI inside its aim.
+- The ideal model (no parameter file) matches the five-tap response of its sampled input within 6e-14 V.
+- The planted amplifier fault draws the vcn diode too wide. In scratch copies at tt: 5 um gave open-loop
+  gains of 74 and the model -0.880 dB (transistors -0.916 dB), 8 um gave 31 and -1.430 dB (output common
+  mode 7.5 mV from vcm at the imposed CMFB point), and 12 um moved the common mode 19.4 mV, past the 10 mV
+  that the configuration decks accept, so the bench gave no value. The fault uses 5 um.
+
+``make model-sweep`` runs the model bench at tt and then doc/model_sweep.py, which sweeps 65 coherent
+frequencies from DC to fs/2 (128-sample records) and takes THD over a 1024-sample record at 49.8 kHz.
+With the tt figures of the 18-frame run above, the model read -0.126 dB at DC, -0.565 dB at 46.9 kHz and
+THD -74.3 dBc. doc/model_sweep.rst holds the figures of the run that drew doc/model_response.png.
 
 Crossings
 ---------

@@ -180,3 +180,48 @@ The landed design was read cell by cell and the filter was run at points that CI
        the common-mode loop held open at the sink gates, which gives the same figures on the schematic.
      - Row ``array_symmetry`` (largest P/N difference of the measured parasitics, at most 0.05 fF) in
        signoff/rt_array.toml, and rows ``buffer_pm`` and ``integrator_pm`` on the extracted array, in CI.
+
+Review of the verification plan for the array, model and logic
+---------------------------------------------------------------
+
+The plan for the array, the model and the logic was read against the specification, the landed project and
+the sign-off tool's rules before the work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - An analog configuration for rt_array must include a locked limits file of its own name, and none
+       existed, so its lock check could never pass.
+     - A locked rt_array.limits.toml holds the kind, kit and corners and no rows. The array's rows are the
+       project's.
+     - The lock check of signoff/rt_array.toml, in CI.
+   * - G2
+     - A sample run has no mismatch-free weights, so the residual that mismatch adds could not be measured,
+       and a routing residual of 1e-3 would swamp the predicted mean of 1e-4.
+     - Each sample prints Re and Im of H(fs/3)/H(DC) over sigma_u/sqrt(48), and rows hold their standard
+       deviation over 64 samples between 0.75 and 1.3.
+     - Rows ``array_residual_re`` and ``array_residual_im``, in CI.
+   * - G3
+     - Extraction and the kit's mismatch see no gradient, so a unit off its centroid changed no figure and a
+       layout fault could not be caught.
+     - The centroid bench traces each unit's net in the built GDS and prints the largest group-centroid
+       offset. The layout fault swaps two units.
+     - Row ``array_centroid`` and fault ``array_centroid_swap``, in CI.
+   * - G4
+     - A rule of "no read older than five samples" cannot fail with six pairs, so a pointer slip passed every
+       frame rule, and a model with its real gain error fails an output check held "within its noise".
+     - The read pair in slot s must be exactly (p - s) mod 6. The logic bench runs the model with ideal
+       parameters and compares each output within 1 uV at the documented latency. valid is held six frames
+       after reset and nine after an lp change, as the RTL does.
+     - Rows ``logic_bench`` and ``logic_checks`` and fault ``sequencer_read_behind``, in CI.
+   * - G5
+     - The model's planted fault would rerun the model bench at every corner, and the CI estimate was
+       40 minutes against the 30-minute aim.
+     - The model's own gain row runs at tt alone, and each bench's CPU minutes are recorded.
+     - Row ``model_gain`` and fault ``ota_vcn_diode_wide``, in CI. CPU record in the README notes.

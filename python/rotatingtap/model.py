@@ -104,7 +104,8 @@ def write_parameters(path, values):
 
 
 # MODEL RUN
-def run_model(workdir, out_name, frames, frequency, amplitude=0.4, parameters=None, tclk_ns=1000 / 6, lp=0):
+def run_model(workdir, out_name, frames, frequency, amplitude=0.4, parameters=None, tclk_ns=1000 / 6, lp=0,
+              phase=0.0):
     """Compile and run the model's tone testbench in Icarus, and return its record."""
     workdir = Path(workdir)
     binary = workdir / "model_tb.vvp"
@@ -112,8 +113,9 @@ def run_model(workdir, out_name, frames, frequency, amplitude=0.4, parameters=No
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()[:800]}")
-    arguments = ["vvp", "-n", str(binary), f"+frames={frames}", f"+frequency={frequency!r}",
-                 f"+amplitude={amplitude!r}", f"+tclk={tclk_ns!r}", f"+lp={lp}", f"+out={out_name}"]
+    arguments = ["vvp", "-n", str(binary), f"+frames={int(frames)}", f"+frequency={float(frequency)!r}",
+                 f"+amplitude={float(amplitude)!r}", f"+phase={float(phase)!r}", f"+tclk={float(tclk_ns)!r}",
+                 f"+lp={int(lp)}", f"+out={out_name}"]
     if parameters is not None:
         arguments.append(f"+model_params={parameters}")
     result = subprocess.run(arguments, cwd=workdir, capture_output=True, text=True)
