@@ -409,8 +409,10 @@ Runs of ``signoff sim signoff/rotatingtap.toml model --corner tt`` (schematic ne
 
 ``make model-sweep`` runs the model bench at tt and then doc/model_sweep.py, which sweeps 65 coherent
 frequencies from DC to fs/2 (128-sample records) and takes THD over a 1024-sample record at 49.8 kHz.
-With the tt figures of the 18-frame run above, the model read -0.126 dB at DC, -0.565 dB at 46.9 kHz and
-THD -74.3 dBc. doc/model_sweep.rst holds the figures of the run that drew doc/model_response.png.
+``make model-sweep`` on commit 547017a (14-frame record) gave the same block figures as the 18-frame run, the
+model -0.6183 dB against the transistors' -0.6320 dB (0.0137 dB apart; the model's noise moves an 8-output
+fit by about 0.01 dB), and then -0.126 dB at DC, -0.565 dB at 46.9 kHz and THD -74.3 dBc on the model.
+doc/model_sweep.rst holds the figures of that run, which drew doc/model_response.png.
 
 Crossings
 ---------
