@@ -52,6 +52,68 @@ Sequencer build
 - vlnggen's shim gives the first net of a bracketed XSPICE list to the leftmost bit of a vector, so the cosim
   wrapper declares ascending vectors and net n is bit n.
 
+Sequencer verification
+----------------------
+
+The logic bench (benches/logic.py) compiles two testbenches with the RTL of rt_sequencer and
+rt_filter_model in Icarus and runs them. The model runs with its ideal parameters, so every figure in this
+section comes from the RTL and the real-number model, not from transistors.
+
+benches/logic_tb.sv drives rt_filter_model, and through it rt_sequencer, with:
+
+- an input of three tones, a step that changes sign every 40 clock periods and a uniform term from a fixed
+  seed, changed in the middle of phi2
+- one lp_pin change at each of the twelve half slots of a frame, so both modes, and two pulses that span a
+  single rising edge
+- two resets after the first, one during the hold after a mode change and one in low-power mode with
+  lp_pin changed during reset and again during the synchronizer delay
+- a 6 MHz clock, slowed to 1.5 MHz from the cycle after the bench expects low-power mode to be applied
+
+The bench counts its own slot and pointer from reset release and the rising clock edges. Slot 0 of frame 0
+starts at the third rising edge after release, with pointer 0, and the pointer advances by one pair a
+frame. In the middle of every half slot it compares every enable, valid and lp with the frame rules of the
+architecture's Timing section. Phi1 enables must hold their slot's value through phi2, and phi2 enables
+theirs through the next phi1.
+
+The output presented at the falling edge that ends slot 5 phi1 of frame n must equal
+g0 x[n-1] + ... + g4 x[n-5] within 1 uV, with g = (1, 3, 4, 3, 1)/12 and x[m] the input at that edge of
+frame m. No delay is fitted. Frames count from reset release.
+
+valid follows the RTL's rule, which the bench holds as written here:
+
+- The synchronizer presents lp_pin two rising edges late. While the counter is parked after reset, lp
+  follows the presented pin.
+- valid is low in frames 0 to 5 after reset.
+- A pin change presented at a frame end is applied there, and valid is low in the nine frames that follow
+  in the new mode.
+- valid is also low in a frame whose slot 5 starts while the presented pin differs from the applied mode.
+
+rt_filter_model keeps its hold and integrator values through a reset. The reset hold keeps them out of
+valid outputs, because the first valid output (frame 6) reads the samples of frames 1 to 5.
+
+benches/logic_reset_tb.sv runs six rt_sequencer instances, lp_pin 0 and 1 with the clock running, stopped
+low or stopped high, and rst_n asserted from time 0. Each instance is then reset at each of the twelve half
+slots, and the stopped-clock instances stop their clock during every reset. Eight frames run after every
+release, past the first valid output. Every output is sampled every 10 ns from 1 ps on, and each unknown
+one is counted with $isunknown.
+
+The figures below are from ``signoff sim signoff/rotatingtap.toml logic --corner tt``, which took about 3 s of
+CPU time, and from the testbench logs of the same run.
+
+==========================================  ==========
+Logic bench, RTL and ideal model            value
+==========================================  ==========
+failures                                    0
+checks (outputs compared)                   96
+enable samples                              2938
+reset_unknowns                              0
+reset test output samples                   603648
+==========================================  ==========
+
+The planted fault tests/faults/sequencer_read_behind.patch moves every read one pair behind, so every
+output is the five-tap sum one frame late. benches/logic.py in a patched scratch copy gave failures = 2513
+and checks = 96, with none of the 96 outputs within 1 uV.
+
 Amplifier
 ---------
 
