@@ -26,8 +26,8 @@ TCLK = 1 / (6 * FS)
 AMPLITUDE = 0.4
 PEAK_V = 0.4
 NON_OVERLAP = 4e-9
-# The filter deck's frame k ends slot 5 phi1 at (9 + 6k) clock periods; five more end the run.
-REFERENCE_STOP = (9 + 6 * (FRAMES - 1) + 5) * TCLK
+# The filter deck's frame k ends slot 5 phi1 at (9 + 6k) clock periods; one more ends the run.
+REFERENCE_STOP = (9 + 6 * (FRAMES - 1) + 1) * TCLK
 
 
 def fail(message):
@@ -80,6 +80,17 @@ def main():
         fail(f"the netlist lacks {', '.join(missing)}; the bench's cell list must hold {', '.join(CELLS)}")
 
     # BLOCK RUNS
+    # The transistor record runs beside the block runs, which it does not depend on, to shorten the bench.
+    try:
+        reference = ngspice.start(reference_deck(header, netlist_path), "reference", workdir)
+    except (OSError, ValueError) as error:
+        fail(f"transistor record: {error}")
+
+    def stop(message):
+        reference.process.kill()
+        reference.process.wait()
+        fail(message)
+
     try:
         amplifiers, cgg_buffer, cgg_integrator = configs.measure_noise(header, netlist_path, workdir)
         loads = configs.measure_loads(header, netlist_path, workdir, cgg_buffer, cgg_integrator)
@@ -92,7 +103,7 @@ def main():
                                           loads.cf / (loads.cf + loads.cin_integrator + tap))
                           for c, tap in zip(configs.DUMPS, loads.taps)]
     except (ngspice.SimulationError, ValueError) as error:
-        fail(str(error))
+        stop(str(error))
 
     def inverse(configurations, quantity):
         return float(np.mean([1 / gains[f"{c}_{q}"] for c in configurations for q in quantity]))
@@ -127,8 +138,10 @@ def main():
         if not record["valid"][FITTED].all():
             raise model.ModelError("valid is low in a fitted frame of the model record")
         model_gain = model.tone_gain_db(record["x"], record["y"], FITTED, CYCLES_PER_FRAME)
-
-        ngspice.run(reference_deck(header, netlist_path), "reference", workdir)
+    except (model.ModelError, ValueError) as error:
+        stop(str(error))
+    try:
+        reference.wait()
         frames = find_frames(read_record(workdir / "filter.dat"))
         require_frames(frames, FRAMES, FITTED, workdir / "filter.dat")
         transistor_gain = model.tone_gain_db(frames.x, frames.y, FITTED, CYCLES_PER_FRAME)

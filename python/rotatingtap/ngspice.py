@@ -11,16 +11,30 @@ class SimulationError(RuntimeError):
 
 def run(text, name, workdir):
     """Output of a deck run in batch mode, failing on any error that ngspice reports."""
+    return start(text, name, workdir).wait()
+
+
+class Run:
+    """A deck running in batch mode in the background."""
+
+    def __init__(self, deck, log_path):
+        self.log_path = log_path
+        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def wait(self):
+        log, _ = self.process.communicate()
+        self.log_path.write_text(log)
+        if self.process.returncode != 0:
+            raise SimulationError(f"ngspice exited with {self.process.returncode}, see {self.log_path}")
+        errors = [line for line in log.splitlines() if ERROR.search(line)]
+        if errors:
+            raise SimulationError(f"ngspice reported: {errors[0].strip()}, see {self.log_path}")
+        return log
+
+
+def start(text, name, workdir):
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
-    log_path = workdir / f"{name}.log"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log_path}")
-    errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if errors:
-        raise SimulationError(f"ngspice reported: {errors[0].strip()}, see {log_path}")
-    return log
+    return Run(deck, workdir / f"{name}.log")
