@@ -11,10 +11,16 @@ include layout/Makefile.inc
 include crossings/Makefile.inc
 include flow/Makefile.inc
 
+# The array's configuration takes seconds and runs beside the filter's; its output follows once both end, and
+# either one failing fails the target.
 test: all
 	$(PYTHON) -m pytest -q
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(ARRAY_CONFIG)
+	@mkdir -p build
+	@$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_rt_array.log 2>&1 & array=$$!; \
+	filter=0; $(SIGNOFF) run $(CONFIG) || filter=$$?; \
+	array_status=0; wait $$array || array_status=$$?; \
+	echo "$(SIGNOFF) run $(ARRAY_CONFIG)"; cat build/signoff_rt_array.log; \
+	test $$filter -eq 0 && test $$array_status -eq 0
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -35,4 +35,4 @@ export TNS_END_PERCENT    = 100
 
 # RUN
 export OR_SEED   = 17
-export NUM_CORES = 2
+export NUM_CORES = 4
