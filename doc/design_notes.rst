@@ -99,7 +99,8 @@ hold slack (ns)          0.378     0.208
 =======================  ========  ========
 
 The DRC, antenna and unrouted counts are all 0. The run took 99 s of wall time and 141 s of CPU time with the
-flow on two threads beside other work.
+flow on two threads beside other work. The flow now runs on four threads, because it is the last job ahead of
+the hot crossing's filter run in CI; in the CI run of 97e5909 it took 93 s with the same figures.
 
 - The first flow run missed setup by 0.885 ns at the slow corner, on lp alone. lp was decoded from the slot
   register (slot == IDLE) through a mux, and slot resets to 7, so its bits are set-type registers (dfstp).
@@ -453,7 +454,7 @@ The model bench measures the figures at each corner: the noise bench's deck and 
 phase-configuration circuit that both decks include), and a deck of its own that reads each amplifier's
 open-loop gain at its pins with a probe in series with each input, at zero output and at the 0.4 V peaks
 set by sources in the DC feedback path, and its gain over frequency. The settling share is
-exp(-2 pi fc t) with fc where |A| times the configuration's feedback factor falls through 1, and t the half
+exp(-2 pi fc t) with fc where the magnitude of A times the configuration's feedback factor falls through 1, and t the half
 slot less the 4 ns non-overlap.
 
 Runs of ``signoff sim signoff/rotatingtap.toml model --corner tt`` (schematic netlists, extracted array):
@@ -463,6 +464,10 @@ Runs of ``signoff sim signoff/rotatingtap.toml model --corner tt`` (schematic ne
   at the peaks, crossovers 76.7 and 23.3 MHz, settling shares 2.5e-17 and 9.2e-6. The run took 411 s of CPU
   time, 358 s of it the transistor record. The record is now 14 frames (8 fitted outputs), the least that
   the plan allows, to keep CI inside its aim.
+- In the CI run of d2f0b1c the model bench took 274 to 303 s a corner and its planted fault 231 s, at the
+  end of the critical path, and CI took 1971 s, over the 30-minute aim. The transistor record now starts
+  before the block runs and runs beside them, and stops one clock after its last frame. The same tt run then
+  took 173 s of wall time alone (212 s of CPU time) with the figures unchanged to the last digit.
 - The ideal model (no parameter file) matches the five-tap response of its sampled input within 6e-14 V.
 - The planted amplifier fault draws the vcn diode too wide. In scratch copies at tt: 5 um gave open-loop
   gains of 74 and the model -0.880 dB (transistors -0.916 dB), 8 um gave 31 and -1.430 dB (output common

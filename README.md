@@ -27,16 +27,19 @@ enter the coefficients.
 ## Results
 
 The tables below are the two `signoff run` tables of `bash .ci/run` (`make test`) in a fresh clone of commit
-892f258 beside the shared folder, with an empty HOME, copied as that run printed them
-(`build/signoff/NAME/spec/table.md`). An earlier CI run of 3e1ad43 printed the same two tables. Every block is simulated from its schematic netlist, with junction areas
-and estimated wire loads, except rt_array, which is drawn and simulated from its extraction in every bench of
-both configurations. signoff labels the filter rows "on the schematic" because the other blocks are not drawn.
-No figure comes from the model, which is not built yet.
+97e5909 beside the shared folder, with an empty HOME, copied as that run printed them
+(`build/signoff/NAME/spec/table.md`). The CI runs of 6de6f9e and d2f0b1c printed the same two tables. Every
+analog block is simulated from its schematic netlist, with junction areas and estimated wire loads, except
+rt_array, which is drawn and simulated from its extraction in every bench of both configurations. signoff
+labels the filter rows "on the schematic" because the other analog blocks are not drawn. The model row
+compares rt_filter_model, the real-number model in Icarus with the block figures of each corner, against the
+transistors, and the flow rows come from the routed sequencer with its extracted parasitics.
 
-The filter configuration ends in SIGNOFF OPEN: 21 of its 28 items are met, and the seven rows that are not
-measured (model, logic and flow) stand in `signoff/pending`. The stretch THD row at the hot low-supply crossing
-is missed (-65.0 against -70 dBc) and gates nothing. The array's own configuration ends in SIGNOFF PASS, with
-DRC, LVS, extraction and the planted layout fault.
+Both configurations end in SIGNOFF PASS. The filter configuration meets all 29 of its items, and its four
+planted faults (a start-up that never trips, an offset CMFB point, a vcn diode drawn too wide, a read pointer
+one pair behind) are each caught by their row. The stretch THD row at the hot low-supply crossing is missed
+(-65.0 against -70 dBc) and gates nothing. The array's configuration passes DRC, LVS, extraction, its rows
+and the planted layout fault. `signoff/pending` is empty.
 
 signoff/rotatingtap.toml:
 
@@ -44,7 +47,7 @@ signoff/rotatingtap.toml:
 |---|---|---|---|---|---|---|---|
 | Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.65566 | dB | ff | -0.65566 | -0.62676 | met on the schematic |
 | Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 73.213 | dB | ss | 73.213 | 75.094 | met on the schematic |
-| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 74.039 | dB | ss lp=1 | 74.039 | 74.879 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 74.068 | dB | ss lp=1 | 74.068 | 74.893 | met on the schematic |
 | Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 69.324 | dB | tt sample 2 | 69.324 | 82.997 | met on the schematic |
 | THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -79.06 | dBc | ff | -83.193 | -79.06 | met on the schematic |
 | Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 270.99 | uVrms | tt | 270.99 | 270.99 | met on the schematic |
@@ -59,20 +62,21 @@ signoff/rotatingtap.toml:
 | Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 86.615 | deg | ff lp=1 | 86.615 | 87.428 | met on the schematic |
 | Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 79.758 | deg | ss lp=0 | 79.758 | 86.51 | met on the schematic |
 | Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5134 | us | ss | 6.0082 | 8.5134 | met on the schematic |
-| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 |  | dB |  |  |  | not measured |
-| Self-checking sequencer bench around the model, mismatched samples | at most 0 |  |  |  |  |  | not measured |
-| Output samples compared by the self-checking bench | at least 60 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routed sequencer: DRC, antenna and unrouted violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 | 0.018931 | dB | ff | 0.009959 | 0.018931 | met on the schematic |
+| Self-checking sequencer bench around the model, mismatched samples | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output samples compared by the self-checking bench | at least 60 | 96 |  | tt | 96 | 96 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224 | ns | tt | 0.224 | 0.224 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2077 | ns | tt | 0.2077 | 0.2077 | met |
+| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | met on the schematic |
+| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | missed on the schematic (stretch) |
 | Input pair tail headroom, least of both amplifiers | at least 100 | 414.05 | mV | ss | 414.05 | 868.53 | met on the schematic |
 | Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 0.51738 | 1.1932 | met on the schematic |
 | Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates, both clock edges | at least 2 | 3.233 | ns | ff | 3.233 | 5.709 | met on the schematic |
 | Least lead of an early phase control falling before its main phase controls, at the switch gates | at least 0.5 | 0.8454 | ns | ff | 0.8454 | 1.536 | met on the schematic |
-| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | met on the schematic |
-| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | missed on the schematic (stretch) |
 | NMOS cascode Vds - Vdsat at the negative output peak, least of both amplifiers, fast hot low-supply crossing | at least 50 | 52.096 | mV | ff temp=105 vdd=1.62 | 52.096 | 52.096 | met on the schematic |
+| Real-number model's own gain at fs/20, with the block figures of the corner | at least -0.75, at most -0.25 | -0.61827 | dB | tt | -0.61827 | -0.61827 | met on the schematic |
 
 signoff/rt_array.toml:
 
@@ -90,6 +94,8 @@ signoff/rt_array.toml:
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the figures at the crossings of the specification's ranges, written by `doc/crossings.py`.
+- `doc/model_sweep.rst` and `doc/model_response.png`: the model's full response and long-record THD, written by
+  `make model-sweep`.
 
 ## Blocks
 
@@ -103,7 +109,8 @@ signoff/rt_array.toml:
 | rt_array | cells/rt_array.spice, layout/rt_array.py | 48 unit cap_mim_m3_1 capacitors: taps 1-3-4-3-1 and Cf = 12 units a side, drawn in common centroid with a dummy ring |
 | rt_bias | cells/rt_bias.spice | beta multiplier with DC-sensed start-up, 4:1 mirrors on lp, vcm divider with 12.7 pF |
 | rt_phases | cells/rt_phases.spice | clock buffer, non-overlap generator, gated drivers |
-| rt_sequencer | rtl/rt_sequencer.sv | slot counter, pointer, enables on both clock edges, valid, lp at frame boundaries |
+| rt_sequencer | rtl/rt_sequencer.sv | slot counter, pointer, enables on both clock edges, valid, registered lp applied at frame boundaries |
+| rt_filter_model | rtl/rt_filter_model.sv | real-number model of the whole filter, driven by its own rt_sequencer |
 
 ## Ports
 
@@ -111,18 +118,23 @@ signoff/rt_array.toml:
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | 0.8 Vppd differential, common mode vcm +- 50 mV |
-| outp, outn | output | valid in slot 5 phi1 of each frame; sample at the falling clock edge of that slot |
+| outp, outn | output | presented in slot 5 phi1 of each frame; sample at the falling clock edge of that half slot |
 | vcm | output | vdd/3, for the driving stage |
-| clk | input | 6fs master clock |
-| lp | input | low-power mode, through the sequencer; applied at a frame boundary |
-| en_* | input | switch enables from rt_sequencer |
+| clk | input | 6fs master clock (6 MHz, or 1.5 MHz in low-power mode) |
+| rst_n | input | sequencer reset, active low |
+| lp_pin | input | low-power request, applied by the sequencer at a frame boundary |
+| valid | output | high in slot 5 phi1 when the presented output is good |
+| lp | output | applied mode, drives rt_bias |
+| en_* | internal | switch enables from rt_sequencer to rt_filter |
 
 ## Use
 
-Two commands, from the repository root:
+From the repository root:
 
-    make filter-tt      # builds the sequencer model and the array, and simulates one fast-mode filter run at tt
+    make filter-tt      # builds the sequencer library and the array, and simulates one fast-mode filter run at tt
     make test           # the Python tests, then signoff run on each configuration, then signoff/pending
+    make model-sweep    # the model bench at tt, then the model's full response and 1024-sample THD (doc/model_sweep.rst)
+    make flow           # the sequencer through the OpenROAD flow into build/flow; make flow-plot draws it
 
 The crossings run outside CI, two simulations at a time with `make -j2`, and write `doc/crossings.rst`:
 
@@ -130,7 +142,9 @@ The crossings run outside CI, two simulations at a time with `make -j2`, and wri
     make -j2 crossings-filter   # the filter at the crossings in both modes and at both input common modes
     make -j2 crossings          # both
 
-`make test` is the test command that CI runs (`.ci/run` installs what it needs first).
+`make test` is the test command that CI runs (`.ci/run` installs what it needs first). Icarus Verilog,
+Verilator, ngspice, OpenROAD with its flow scripts and Yosys come with the machine, and `.ci/run` stops if one
+is missing.
 
 ## Sign-off
 
@@ -141,13 +155,17 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
-- CI wall time. The `bash .ci/run` of the tables above took 1400 s (23 minutes) on this machine's 8 cores, and
-  the one of 3e1ad43 took 1499 s. In the 892f258 run the fifteen filter runs took 125.4 CPU minutes, 502 s a
-  run on average and 556 s at the longest (ss, lp), with eight sharing the cores. In the 3e1ad43 run, as wall
-  time summed over their runs, the phases bench took 7.8 minutes (3 runs), the loop bench about 6 minutes
-  (10 runs), startup 0.5 minutes, noise and switch under half a minute each, the two planted faults of the
-  filter configuration 80 s, and the whole array configuration 16 s. On 2 cores CI would take roughly
-  70 minutes; that case was not run.
+- CI wall time. The `bash .ci/run` of the tables above (97e5909) took 2459 s, over the 30-minute aim. Its first
+  eight filter runs took 982 to 1132 s each, against 513 to 537 s for the same runs of 6de6f9e, with no other
+  work of ours on the machine, so the machine ran at about half speed for its first 18 minutes. The run of
+  6de6f9e, whose benches differ only in the flow's thread count (2 against 4) and in running the array's
+  configuration after the filter's, took 1836 s, 36 s over the aim. Summed over their runs as wall time with
+  eight runs sharing the cores, its benches took: filter 138.0 minutes (552 s a run on average, 573 s at the
+  longest), model 10.6 minutes (3 runs), phases 7.4, loop 5.8, flow 1.8, and startup, noise, switch and logic
+  under half a minute each. The planted faults ran after the rows, the model fault for 238 s. The run of
+  d2f0b1c took 1971 s (filter runs 609 s on average). The longest chain is the hot crossing's filter run,
+  which its row queues after every row of the locked file, then the model fault. On 2 cores CI would take
+  roughly 85 minutes; that case was not run.
 - Filter run cost. The filter bench runs at reltol 1e-4 with trtol = xtrtol = 10 and a TMAX of 10 ns in fast
   mode and 20 ns in low-power mode. On the netlist of the earlier landing this took a tt run from 919 s to 475 s
   in fast mode and from 1149 s to 476 s in lp, and agreed with a reltol 1e-5 run of the same netlist within
@@ -174,5 +192,16 @@ everything that failed stands in `signoff/pending`, with its reason.
   45.1 fF, against the 18 fF wire estimate of the schematic). At the hot crossings it reads 296 to 328 uVrms
   (`make -j8 crossings`, doc/crossings.rst), and 344 uVrms at the ff corner on the schematic array, where the
   specification sets no noise limit.
+- Model. rt_filter_model takes the buffer's and the integrator's open-loop gain at zero output and at the
+  0.4 V peaks, their crossovers in the read and dump configurations, the capacitors and the noise terms
+  from block runs of the model bench at each corner, and agrees with a 14-frame transistor record of the
+  bench's own within 0.019 dB (ff). `make model-sweep` gives its full response and a THD of -74.3 dBc over a
+  1024-sample record at tt (doc/model_sweep.rst); the transistors give -83.2 dBc over the filter bench's
+  20-sample record at tt. We read the gap as the model's square law for 1/A overstating the distortion; it
+  was not analysed further.
+- Sequencer. The self-checking bench compares 96 outputs of the model with ideal parameters against the
+  five-tap response within 1 uV and checks every enable in every half slot, the reset test finds no unknown
+  output, and the routed block has no violation with 0.224 ns of setup slack (slow) and 0.208 ns of hold
+  slack (fast) after a 5% derate.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
