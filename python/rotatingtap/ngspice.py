@@ -17,14 +17,16 @@ def run(text, name, workdir):
 class Run:
     """A deck running in batch mode in the background."""
 
+    # The output goes straight to the log file: a pipe that nobody reads until the end would stall a long run.
     def __init__(self, deck, log_path):
         self.log_path = log_path
-        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True)
+        with open(log_path, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                            stderr=subprocess.STDOUT)
 
     def wait(self):
-        log, _ = self.process.communicate()
-        self.log_path.write_text(log)
+        self.process.wait()
+        log = self.log_path.read_text()
         if self.process.returncode != 0:
             raise SimulationError(f"ngspice exited with {self.process.returncode}, see {self.log_path}")
         errors = [line for line in log.splitlines() if ERROR.search(line)]
