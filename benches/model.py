@@ -73,11 +73,10 @@ def main():
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     except KeyError as error:
         fail(f"{error.args[0]} is not set")
-    netlist = Path(netlist_path).read_text()
-    present = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
-    missing = [cell for cell in CELLS if cell not in present]
-    if missing:
-        fail(f"the netlist lacks {', '.join(missing)}; the bench's cell list must hold {', '.join(CELLS)}")
+    try:
+        configs.check_cells(Path(netlist_path).read_text(), CELLS)
+    except ValueError as error:
+        fail(str(error))
 
     # BLOCK RUNS
     # The transistor record runs beside the block runs, which it does not depend on, to shorten the bench.

@@ -40,12 +40,12 @@ def fill(template, header, netlist_path):
             .replace("{configs}", str(CIRCUIT)))
 
 
-def check_cells(netlist):
+def check_cells(netlist, cells=CELLS):
     present = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
-    missing = [cell for cell in CELLS if cell not in present]
+    missing = [cell for cell in cells if cell not in present]
     if missing:
-        raise ValueError(f"the netlist lacks {', '.join(missing)}, which the phase configurations "
-                         f"instantiate; the bench's cell list must hold {', '.join(CELLS)}")
+        raise ValueError(f"the netlist lacks {', '.join(missing)}, which the bench's decks instantiate; "
+                         f"the bench's cell list must hold {', '.join(cells)}")
 
 
 def check_common_mode(values, configs):
