@@ -13,9 +13,4 @@ xmrnp bufp rdbk busp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 
 xmrpp bufp rdbkb busp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrnn bufn rdbk busn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrpn bufn rdbkb busn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* WIRE ESTIMATES
-* Input pins to the gates about 60 um; control lines come from the drivers, which hold their own.
-cw_inp inp vss 9f
-cw_inn inn vss 9f
 .ends rt_sampler

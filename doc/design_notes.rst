@@ -504,3 +504,39 @@ low-power mode the same point reads -78.5 dBc. The ss, 105 C, 1.62 V point reads
 - The phases bench gives identical figures at ss and at ss with low passives (gap 5.71 ns, lead 1.54 ns),
   because rt_phases and the switch gates have no resistor or MIM capacitor of the kit. The least gap at a
   crossing is 3.24 ns at ss, -40 C, 1.98 V, and the least lead 0.84 ns there.
+
+rt_sampler layout
+-----------------
+
+layout/rt_sampler.py draws the eight gates as two columns a side, each PMOS above its NMOS, with the
+readback gates next to the centre line. Every transistor comes from Magic's generator as two fingers of
+4 um in its own guard ring (n tap on vdd for the PMOS, p tap on vss for the NMOS), inside one substrate
+ring on vss. The N half is the mirror image of the P half, so in build/extracted/rt_sampler.spice every
+P capacitance equals its N mirror (bus to input 2.84 fF, bus to readback 2.86 fF, input to vss 1.21 fF).
+The cell is 361.5 um^2. Time constants below are from the sampler bench of signoff/rt_sampler.toml.
+
+- The first drawing failed DRC in three places. The NMOS gate joiner stood 0.13 um from the via pad on
+  the last stripe, which is wider than the stripe, so it now keeps 0.15 um from the pad. The bottom poly
+  contacts of the PMOS, left unconnected because the poly joins them to the top ones, carry met1 pads of
+  0.071 um^2 from the generator, under the 0.083 um^2 least area, so they now get a bar like the top
+  contacts. The NMOS gate riser was centred off the 5 nm grid, which made its via1 0.145 by 0.155 um, so
+  the riser centre is now snapped. LVS matched from the first run.
+- That drawing had four fingers of 2 um. The bench gave 1.29 ns at ss on the extraction, against 0.81 ns
+  on the schematic, because the lvt NMOS models give narrower fingers a higher threshold. At ss, -40 C and
+  1.62 V with the gate at 0.79 V, an NMOS of 8 um reads 1153 ohm as one finger, 1454 ohm as two and
+  2031 ohm as four. Two fingers of 4 um give 0.988 ns at ss. The schematic keeps w = 8, which LVS
+  matches against the merged fingers.
+
+=========================================  ======  ======  ======
+Gate time constant, ns                     tt      ss      ff
+=========================================  ======  ======  ======
+schematic (``--schematic``)                0.206   0.811   0.153
+extraction, ``signoff run``                0.215   0.988   0.146
+=========================================  ======  ======  ======
+
+With vcm = vdd/3 the bench sweeps vcm +- 0.25 V widened to take in 0.29 to 0.79 V, that is 0.29 to 0.85 V at tt
+and 0.29 to 0.91 V at ff. Input and readback gates read alike on both sides to five digits, because they are
+drawn alike. In the filter's switch bench at tt, run on a copy of signoff/rotatingtap.toml with the sampler's
+layout, tau_input_ns and tau_readback_ns read 0.21526 against 0.20633 on the schematic, and tau_ns stays at
+0.63255 (the hold switches). At ss they read 0.98794 against 0.81066, and tau_ns stays at 1.1932 (the buffer
+output short).
