@@ -17,6 +17,7 @@ def main():
         caps = array.read_capacitances(log)
         worst_pair, asymmetry = array.asymmetry(array.read_parasitics(log))
         weights = array.weights(caps)
+        dc_p, dc_n = array.dc_weights(caps)
         atten = array.atten_db(weights)
         ratio = array.stopband_ratio(weights)
 
@@ -35,6 +36,9 @@ def main():
     for k, g in enumerate(weights):
         print(f"weight{k} = {g:.10f}")
     print(f"cf_ff = {sum(caps.cf) / 2 * 1e15:.6f}")
+    print(f"dc_weight_p = {dc_p:.7f}")
+    print(f"dc_weight_n = {dc_n:.7f}")
+    print(f"dc_weight = {array.dc_weight(caps):.7f}")
     print(f"sigma_unit = {sigma_unit:.6e}")
     if asymmetry > 0:
         print(f"note: the P and N halves differ most in the {worst_pair}")

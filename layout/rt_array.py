@@ -168,12 +168,15 @@ def lower_block(placement):
             for row in range(-1, nrows + 1):
                 dummy(x, y_of(row), shield_x(0) + SHIELD)
             half.shield(shield_x(0), y_of(nrows) - TRACK / 2)
+            outer = shield_x(0) + SHIELD
             continue
         codes = [rows[row][column] for row in range(nrows)]
 
         # RUNS
-        # Neighbouring units of one top net share a track, joined by an m4 spine over their own
-        # plates, so the track starts at the unit nearest the band.
+        # Neighbouring units of one top net share a track, which starts at the unit farthest from
+        # the band. Each unit reaches it on a strap of its own, as a tap unit does, so a Cf unit
+        # carries the same wiring to its bottom plate as a tap unit. An m4 spine over the plates
+        # would add about 2 fF a column to Cf alone.
         runs = []
         for row, code in enumerate(codes):
             net = nets_of(code)[0]
@@ -204,20 +207,27 @@ def lower_block(placement):
             fold = first + TRACK / 2 + GAP
             box(MET4, shield_x(0), fold, shield_x(slot) + SHIELD, fold + SHIELD)
             half.shield(shield_x(slot), fold)
-            start = unit(x, first)
-            for row in run_rows[1:]:
-                unit(x, y_of(row))
-            contact = x + CAP / 2 - CONTACT
-            box(MET4, contact - TRACK / 2, last - TRACK / 2, contact + TRACK / 2, first + TRACK / 2)
-            box(MET4, start, first - TRACK / 2, track_x(slot) + TRACK, first + TRACK / 2)
-            half.drop(net, track_x(slot), first - TRACK / 2)
+            for row in run_rows:
+                y = y_of(row)
+                box(MET4, unit(x, y), y - TRACK / 2, track_x(slot) + TRACK, y + TRACK / 2)
+            half.drop(net, track_x(slot), last - TRACK / 2)
+
+            # Between two straps of a run a vss piece keeps the track off the plates' edge, where
+            # the fringe would add to the weight. The straps cut the piece off, so an m4 tie over
+            # the plate gap joins it to the outer shield of the column on the left.
+            for upper, lower in zip(run_rows, run_rows[1:]):
+                start, end = y_of(lower) + TRACK / 2 + GAP, y_of(upper) - TRACK / 2 - GAP
+                box(MET4, shield_x(slot), start, shield_x(slot) + SHIELD, end)
+                middle = (start + end) / 2
+                box(MET4, outer - SHIELD, middle - SHIELD / 2, shield_x(slot) + SHIELD, middle + SHIELD / 2)
 
         # The fold under the lowest strap closes the shielding below the tracks; two shields flank
         # the riser down to its jog, and the outer one reaches the far dummy's strap.
-        lowest = y_of(runs[-1][1][0]) - TRACK / 2 - GAP
+        lowest = y_of(nrows - 1) - TRACK / 2 - GAP
         box(MET4, shield_x(0), lowest - SHIELD, shield_x(riser_slot) + SHIELD, lowest)
         half.shield(shield_x(riser_slot), low)
         half.shield(shield_x(riser_slot + 1), y_of(nrows) - TRACK / 2)
+        outer = shield_x(riser_slot + 1) + SHIELD
 
         # DUMMY ROWS
         dummy(x, y_of(-1), shield_x(0) + SHIELD)

@@ -90,6 +90,34 @@ def test_weights_average_both_sides_in_either_order():
     assert other == pytest.approx(one, rel=1e-12)
 
 
+def test_dc_weight_of_nominal_array_is_one():
+    caps = array.read_capacitances(printed(deck_output()))
+    assert array.dc_weights(caps) == pytest.approx((1.0, 1.0), rel=1e-12)
+    assert array.dc_weight(caps) == pytest.approx(1.0, rel=1e-12)
+
+
+# Cf of each side in units, and the DC weight that must come out, from the side farther from 1.
+DC_SIDES = [
+    pytest.param(12.012, 11.994, 12 / 12.012, id="p-low"),
+    pytest.param(11.994, 12.012, 12 / 12.012, id="n-low"),
+    pytest.param(12.006, 11.985, 12 / 11.985, id="n-high"),
+    pytest.param(11.985, 12.006, 12 / 11.985, id="p-high"),
+]
+
+
+@pytest.mark.parametrize("cf_p, cf_n, expected", DC_SIDES)
+def test_dc_weight_is_the_worse_side(cf_p, cf_n, expected):
+    caps = array.read_capacitances(printed(deck_output(cf=cf_p, cf_n=cf_n)))
+    assert array.dc_weights(caps) == pytest.approx((12 / cf_p, 12 / cf_n), rel=1e-9)
+    assert array.dc_weight(caps) == pytest.approx(expected, rel=1e-9)
+
+
+def test_dc_weight_sums_taps_before_dividing():
+    caps = array.read_capacitances(printed(deck_output(taps=(1, 3, 4, 3, 1.012))))
+    assert array.dc_weight(caps) == pytest.approx(12.012 / 12, rel=1e-9)
+    assert sum(array.weights(caps)) == pytest.approx(array.dc_weight(caps), rel=1e-12)
+
+
 def test_deck_output_is_read_by_side():
     caps = array.read_capacitances(printed(deck_output()))
     assert caps.taps[2] == pytest.approx((600e-15, 600e-15))
@@ -185,6 +213,7 @@ def test_deck_on_extracted_stand_in(tmp_path):
     assert caps.taps[0] == pytest.approx((UNIT + 0.3e-15, UNIT), rel=1e-5)
     assert caps.taps[2] == pytest.approx((4 * UNIT, 4 * UNIT), rel=1e-5)
     assert caps.cf == pytest.approx((12 * UNIT + 1.5e-15, 12 * UNIT), rel=1e-5)
+    assert array.dc_weights(caps) == pytest.approx(((12 * UNIT + 0.3e-15) / (12 * UNIT + 1.5e-15), 1.0), rel=1e-5)
     dummy = 0.5e-15 * UNIT / (0.5e-15 + UNIT)
     assert caps.input == pytest.approx(((6.2 + 0.8 + 0.4) * 1e-15 + dummy, 6.6e-15), rel=1e-5)
 

@@ -92,6 +92,16 @@ def weights(caps):
     return [sum(tap[side] / caps.cf[side] for side in range(2)) / 2 for tap in caps.taps]
 
 
+def dc_weights(caps):
+    """Sum of the tap capacitances over Cf, (p, n)."""
+    return tuple(sum(tap[side] for tap in caps.taps) / caps.cf[side] for side in range(2))
+
+
+def dc_weight(caps):
+    """DC weight of the side that lies farther from 1."""
+    return max(dc_weights(caps), key=lambda weight: abs(weight - 1))
+
+
 def response(weights, frequency):
     """H at a frequency normalised to fs."""
     if len(weights) != TAP_COUNT:
