@@ -504,3 +504,60 @@ low-power mode the same point reads -78.5 dBc. The ss, 105 C, 1.62 V point reads
 - The phases bench gives identical figures at ss and at ss with low passives (gap 5.71 ns, lead 1.54 ns),
   because rt_phases and the switch gates have no resistor or MIM capacitor of the kit. The least gap at a
   crossing is 3.24 ns at ss, -40 C, 1.98 V, and the least lead 0.84 ns there.
+
+Array DC weight
+---------------
+
+The filter's DC gain is the sum of the five tap capacitances over Cf, where each capacitance takes in every
+coupling between its own two plate nets. Every tap unit reaches its track on one m4 strap, which adds about
+0.17 fF to its own bottom plate, 2.06 fF over the twelve tap units of a side. The three Cf units of a
+column were joined by an m4 spine over their own plates, and Magic counts m4 over a bottom plate even where
+capm lies between them. Cf thus carried 10.87 fF of fip-fop wiring against the taps' 2.06 fF, which put
+the sum of the taps over Cf at 0.99514 at tt.
+
+- Each Cf unit now reaches its column's one track on a strap of its own, drawn as a tap unit's strap is,
+  and the track runs down the channel to the unit farthest from the band. Between two straps a vss piece
+  stands between the track and the edge of the plates, and an m4 tie over the plate gap joins it to the
+  outer shield of the column on the left. The fip-fop coupling fell from 10.87 to 2.29 fF, and no tap
+  coupling changed.
+- The array bench now prints ``dc_weight``, the side whose sum of the taps over Cf lies farther from 1,
+  and the array_dc_weight row holds it between 0.999 and 1.001 at every corner.
+- The Cf top to everything but its bottom plate rose from 45.06 to 55.15 fF, and fop and fon to vss from
+  60.50 to 76.38 fF, most of it from the ties.
+
+The table gives the figures of ``signoff run signoff/rt_array.toml`` on 4335e91 (before) and on f5ec786
+(after), both on the extracted layout. The earlier bench did not print ``dc_weight``, so its value is
+taken from the c_tap and c_cf figures that the run printed, by the same function. Both runs end in
+SIGNOFF PASS, and the planted centroid fault is caught in both (2.625 um).
+
+========================  =======================  =======================
+Figure                    4335e91 (tt, ss, ff)     f5ec786 (tt, ss, ff)
+========================  =======================  =======================
+dc_weight                 0.99514, 0.99573,        0.99989, 0.99990,
+                          0.99442                  0.99987
+Cf, fF                    1806.61, 2057.34,        1798.03, 2048.77,
+                          1574.17                  1565.59
+array_notch, dB           96.81, 97.94, 95.61      96.81, 97.94, 95.61
+array_centroid, um        0                        0
+array_symmetry, fF        0                        0
+array_residual_re         1.0497                   1.0497
+array_residual_im         0.9803                   0.9803
+========================  =======================  =======================
+
+Runs of ``signoff sim signoff/rotatingtap.toml BENCH --corner tt --samples 0`` on the same two commits,
+with the other blocks from their schematics and the array extracted:
+
+- The model bench read a model gain at fs/20 of -0.5772 dB against -0.6183 dB, and the transistor record
+  -0.5909 against -0.6320 dB. The integrator's crossover fell from 23.27 to 22.98 MHz, and its settling
+  share rose from 9.2e-6 to 1.1e-5.
+- The noise estimate read 271.55 against 270.99 uVrms.
+
+Attempts, each from ``signoff sim signoff/rt_array.toml array --corner tt --samples 0`` on a working copy
+of the script (extracted layout):
+
+1. A track of its own for every Cf unit, as in the tap columns, brought fip-fop to 2.07 fF and the sum of
+   the taps over Cf to 1.0000, but the Cf top to ground rose to 123.9 fF, because eight more shielded
+   tracks a side cross to the band. The three units of a column now share one track.
+2. The shared track with no vss between the straps left fip-fop at 3.45 fF and the sum at 0.9992, because
+   the track's fringe reaches the edge of its own column's bottom plate 1.3 um away. The vss pieces and
+   their ties took it to 2.29 fF.
