@@ -89,29 +89,4 @@ xs2anp san ph2b outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xs2bnn sbn ph2 cmc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs2bnp sbn ph2b cmc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE ESTIMATES
-* Floorplan about 70 x 90 um: outputs 60 um, bias lines 40 um, folding and tail nodes 30 um.
-cw_ib ib vss 3f
-cw_tail tail vss 4.5f
-cw_fp fp vss 4.5f
-cw_fn fn vss 4.5f
-cw_outp outp vss 9f
-cw_outn outn vss 9f
-cw_pp pp vss 3f
-cw_pn pn vss 3f
-cw_vcn vcn vss 6f
-cw_vcp vcp vss 6f
-cw_vbn vbn vss 6f
-cw_fr fr vss 4f
-cw_pr pr vss 2f
-cw_cmc cmc vss 6f
-cw_cmg cmg vss 4.5f
-cw_sap sap vss 2f
-cw_sbp sbp vss 2f
-cw_san san vss 2f
-cw_sbn sbn vss 2f
-cw_inp inp vss 4.5f
-cw_inn inn vss 4.5f
-cw_gp gp vss 2f
-cw_gn gn vss 2f
 .ends rt_ota

@@ -504,3 +504,82 @@ low-power mode the same point reads -78.5 dBc. The ss, 105 C, 1.62 V point reads
 - The phases bench gives identical figures at ss and at ss with low passives (gap 5.71 ns, lead 1.54 ns),
   because rt_phases and the switch gates have no resistor or MIM capacitor of the kit. The least gap at a
   crossing is 3.24 ns at ss, -40 C, 1.98 V, and the least lead 0.84 ns there.
+
+rt_ota layout
+-------------
+
+layout/rt_ota.py draws the amplifier from Magic's generator units, without their guard rings, in rows about
+a centre line. The N half is the mirror image of the P half. Where a differential pair of tracks runs across
+the centre line, the two tracks change places there, one on a met1 jog and the other on a met3 jog, and the
+pair takes met1 on the other side in its next row. From the top the rows are:
+
+- the ib mirror: ten tail units about the ib diode, then halves of xmb1 and xmb2
+- xmtp and xmtn, alternating in units of two fingers, with the booster tails at the ends
+- the PMOS cascodes, alternating, with halves of xmcpr and xmpcb
+- the input pair in its own well on tail, as D A B B A D over D B A A B D (A is xm1, D a dummy on tail)
+- the NMOS cascodes, alternating, with their gates on two lines above the row and halves of xmcr
+- the sinks, alternating, on one gate bar, with halves of xmsr.
+
+The input pair is drawn whole, and a half turn about its centre exchanges xm1 and xm2 with their lines.
+Beside it each booster has its input pair in a well on its own tail, its loads, its 75 Ohm resistor and its
+gate capacitor. The CMFB resistor lies under the sinks, with Cc, Cs and the switches on both sides of it, and a
+p tap ring on vss surrounds the block. The cell is 56.1 by 82.3 um (rt_ota.area_um2 = 4622.6).
+
+Every device keeps its schematic size. The drawing splits the large ones into generator units (xmt into ten
+units of two 6 um fingers, xm1 and xm2 into quarters of two 7.5 um fingers) and the single-ended bias devices
+into mirror halves, which LVS merges again. Magic has generator procedures for the fixed-width high-poly
+resistors only, so the three 10 um resistors are drawn from rectangles as those cells are, and Magic extracts
+them as res_high_po w=10 l=1. In build/extracted/rt_ota.spice every MIM capacitor is its own device, and
+every probed inner net keeps its name.
+
+The gain bench (benches/ota.sp) reads the extracted amplifier alone in the buffer's read configuration. Its
+CMFB node is held by a search of operating points, which ends within 1 mV of vcm in 14 or 15 steps.
+
+=============================================================  ======  ======  ======
+Gain at 1 kHz, dB                                              tt      ss      ff
+=============================================================  ======  ======  ======
+gain_db, schematic (``signoff sim ... ota --schematic``)       72.50   71.08   71.07
+gain_peak_db, schematic                                        71.83   70.70   69.59
+gain_db, extraction (``signoff run signoff/rt_ota.toml``)      72.17   70.86   70.60
+gain_peak_db, extraction                                       71.55   70.52   69.28
+=============================================================  ======  ======  ======
+
+The P and N halves extract alike to 0.1 fF. The wiring on the folding nodes is larger than the schematic's
+old estimate of 4.5 fF, mostly from the drain tracks over the input pair's tail stripes and the fp-fn track
+pairs.
+
+==============================  ========  ========
+Extracted wiring, fF            P         N
+==============================  ========  ========
+outp, outn (total)              34.195    34.180
+fp, fn (total)                  47.335    47.367
+cmc to outp, cmc to outn        7.172     7.172
+inp, inn (total)                13.015    12.933
+gp to vss, gn to vss            9.861     9.956
+==============================  ========  ========
+
+Faults met on the way, each fixed in the script:
+
+- KLayout m3.2 at every crossover: the met3 jog was narrower than its via pads and left a 0.15 um notch. The
+  jog is now as wide as the pads.
+- m1.2 at the NMOS cascode and sink gate bars: a bar centred on the generator's gate pads came 0.115 um from
+  the stripes. Bars now grow away from their device.
+- m1.2 at the switch gate bars and at the xmncb diode: via pads stood across the bar toward the stripes, and
+  the diode's drain bridge left a 0.04 um notch beside its via. Vias on bars now take pads along the bar, and
+  the bridge reaches the via.
+- m1.3ab under the sinks: the cmg bar joined the resistor terminal as one met1 area over 3 um wide, which
+  needs 0.28 um to the stripes. The bar now reaches the terminal on four narrow fingers.
+- m2.4 and m2.4_a: via1s at the ends of met2 lines lacked met2 around them. Every via1 now carries its own
+  met2 pad.
+- capm.2b_a: the sap riser ended 0.5 um from the Cs bottom plate. It now stops 1.34 um below the plate and
+  reaches the top plate on met4.
+- m3.3cd: the vbn riser between Cs and Cc stood 0.3 um from the plates, which as wide met3 need 0.4 um. The
+  gap between the capacitors is now 1.4 um.
+- Magic LU.2: the sinks lay over 15 um from a substrate tap. A p tap strip now runs between the NMOS rows.
+- LVS, tail on vdd: the step that merges implants across small gaps also closed the nwell, and joined the
+  tail well to the vdd well 1.19 um away, where no DRC rule could see it. Wells are no longer closed, and
+  the input pair and the boosters moved 0.4 um down.
+- LVS, vcn and pr in two pieces: each half of xmb1 and xmb2 reached only its own side. Their row tracks now
+  run across the centre line.
+- nwell.2a and hvi.5 (Magic): the well boxes of the booster pairs and the switch PMOS ended short of the
+  generated cells' own wells and left 0.14 um slits. The boxes now cover the cells' wells.
