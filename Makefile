@@ -1,7 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rotatingtap.toml
-ARRAY_CONFIG := signoff/rt_array.toml
 
 .PHONY: all test filter-tt model-sweep clean
 all: cosim layout
@@ -11,16 +10,23 @@ include layout/Makefile.inc
 include crossings/Makefile.inc
 include flow/Makefile.inc
 
-# The array's configuration takes seconds and runs beside the filter's; its output follows once both end, and
-# either one failing fails the target.
+# The drawn blocks' configurations take minutes and run beside the filter's; their output follows once all end,
+# and any one failing fails the target.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out %.limits.toml,$(BLOCK_CONFIGS))
 test: all
 	$(PYTHON) -m pytest -q
 	@mkdir -p build
-	@$(SIGNOFF) run $(ARRAY_CONFIG) > build/signoff_rt_array.log 2>&1 & array=$$!; \
+	@pids=""; for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	filter=0; $(SIGNOFF) run $(CONFIG) || filter=$$?; \
-	array_status=0; wait $$array || array_status=$$?; \
-	echo "$(SIGNOFF) run $(ARRAY_CONFIG)"; cat build/signoff_rt_array.log; \
-	test $$filter -eq 0 && test $$array_status -eq 0
+	blocks=0; for pid in $$pids; do wait $$pid || blocks=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "$(SIGNOFF) run $$config"; cat build/signoff_$$name.log; \
+	done; \
+	test $$filter -eq 0 && test $$blocks -eq 0
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -13,6 +13,25 @@ save v(xclk.cmg)
 setplot const
 let vd = vddc
 let cmfb_point = 0
+let f0 = 0
+let f = 0
+let x0 = 0
+let x = 0
+let xbest = 0
+let fbest = 0
+let lo = 0
+let hi = 0
+let flo = 0
+let fhi = 0
+let dir = 0
+let stp = 0
+let bracketed = 0
+let side = 0
+let steps = 0
+let xa_buf = 0
+let xa_int = 0
+let fa_buf = 0
+let fa_int = 0
 let kk = 0
 let sl = 0
 let ocm = 0
@@ -27,7 +46,8 @@ tran 2n $&tstopc
 let last = length(time) - 1
 let const.cmfb_point = v(xclk.cmg)[last]
 echo "cmfb_point_v = $&cmfb_point"
-alter vcmfb_point dc = $&cmfb_point
+alter vcmfb_buf dc = $&cmfb_point
+alter vcmfb_int dc = $&cmfb_point
 alter vsup_buf dc = $&vd
 alter vsup_int dc = $&vd
 delete all
@@ -39,6 +59,10 @@ foreach res rint_dcp rint_dcn rcmfb_buf rcmfb_int
   alter $res = 1
 end
 destroy all
+set bo = buf
+set io = out
+let const.xa_buf = cmfb_point
+let const.xa_int = cmfb_point
 
 * READ AND DUMP CONFIGURATIONS
 * 0-4: read of tap s, buffer; 5-9: dump of tap s, integrator.
@@ -58,6 +82,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     set y = buf
     set ip = bufinp
     set in = bufinn
+    set search_amps = ( buf )
     alter rbuf_dcp = 1
     alter rbuf_dcn = 1
   else
@@ -67,6 +92,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     set y = out
     set ip = intinp
     set in = intinn
+    set search_amps = ( int )
     alter rbuf_dcp = 1e15
     alter rbuf_dcn = 1e15
   end
@@ -80,6 +106,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   alter @vprobe_{$tag}n[acphase] = 180
 
 * Gain over frequency at the zero output
+{cmfb_search}
   op
   let const.ocm = 1000*((v({$y}p) + v({$y}n))/2 - v(vcm))
   echo "{$name}_ocm_mv = $&ocm"
@@ -100,6 +127,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     let offset_n = -offset
     alter v{$tag}_offp dc = $&offset
     alter v{$tag}_offn dc = $&offset_n
+{cmfb_search}
     op
     ac lin 2 1k 2k
     let gain = (v({$y}p) - v({$y}n))/(v($ip) - v($in))

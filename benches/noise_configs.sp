@@ -17,6 +17,25 @@ save v(xclk.cmg) v(clkp) v(clkn) v(vcm_clk)
 setplot const
 let vd = vddc
 let cmfb_point = 0
+let f0 = 0
+let f = 0
+let x0 = 0
+let x = 0
+let xbest = 0
+let fbest = 0
+let lo = 0
+let hi = 0
+let flo = 0
+let fhi = 0
+let dir = 0
+let stp = 0
+let bracketed = 0
+let side = 0
+let steps = 0
+let xa_buf = 0
+let xa_int = 0
+let fa_buf = 0
+let fa_int = 0
 let kk = 0
 let sl = 0
 let ocm = 0
@@ -28,7 +47,8 @@ tran 2n $&tstopc
 let last = length(time) - 1
 let const.cmfb_point = v(xclk.cmg)[last]
 echo "cmfb_point_v = $&cmfb_point"
-alter vcmfb_point dc = $&cmfb_point
+alter vcmfb_buf dc = $&cmfb_point
+alter vcmfb_int dc = $&cmfb_point
 alter vsup_buf dc = $&vd
 alter vsup_int dc = $&vd
 delete all
@@ -40,6 +60,10 @@ foreach res rint_dcp rint_dcn rcmfb_buf rcmfb_int
   alter $res = 1
 end
 destroy all
+set bo = buf
+set io = out
+let const.xa_buf = cmfb_point
+let const.xa_int = cmfb_point
 
 * PHASE CONFIGURATIONS
 * 0-4: read of tap s, buffer output; 5-9: dump of tap s, integrator output; 10: output presentation at the next stage.
@@ -58,6 +82,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     set name = "read$s"
     set tag = buf
     set x = buf
+    set search_amps = ( buf )
     alter rbuf_dcp = 1
     alter rbuf_dcn = 1
   else
@@ -65,6 +90,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     set name = "dump$s"
     set tag = int
     set x = out
+    set search_amps = ( int )
     alter rbuf_dcp = 1e15
     alter rbuf_dcn = 1e15
   end
@@ -76,9 +102,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     alter $src dc = $&vd
   end
 
+{cmfb_search}
   op
   let const.ocm = 1000*((v({$x}p) + v({$x}n))/2 - v(vcm))
-  let const.cgg = @m.x{$tag}.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+  let const.cgg = @m.xcopy_pair_{$tag}.xm.msky130_fd_pr__pfet_01v8_lvt[cgg]
   echo "{$name}_ocm_mv = $&ocm"
   echo "{$name}_cgg_f = $&cgg"
   if kk lt 5

@@ -75,6 +75,20 @@ vprobe_bufn topp bufinn dc 0 ac 0
 vprobe_intp sumn intinp dc 0 ac 0
 vprobe_intn sump intinn dc 0 ac 0
 
+* INPUT PAIR COPIES
+* A drawn amplifier keeps its net names but not its device names, so a copy of each amplifier's xm1, held by
+* voltage-controlled sources at the original's terminal voltages, gives the pair's gate capacitance. The copies
+* take no current from the circuit. Sizes are those of rt_ota.
+.subckt copy_pair d g s b
+ed dc 0 d 0 1
+eg gc 0 g 0 1
+es sc 0 s 0 1
+eb bc 0 b 0 1
+xm dc gc sc bc sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+.ends copy_pair
+xcopy_pair_buf xbuf.fn bufinp xbuf.tail xbuf.tail copy_pair
+xcopy_pair_int xint.fn intinp xint.tail xint.tail copy_pair
+
 * NEXT STAGE
 xmnextp outp next nextp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnextn outn next nextn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -128,11 +142,13 @@ vbuf_offp buf_offp topp dc 0
 vbuf_offn buf_offn topn dc 0
 
 * CMFB POINT
-* Both amplifiers get the stored control voltage of the clocked copy through 1 GH. During the transient this
-* source stays fixed, because a static amplifier that followed the copy's clock kicks would stall the time step.
-vcmfb_point cmfb_point 0 {vdd/3}
-lcmfb_buf cmfb_point cmfb_buf 1g
-lcmfb_int cmfb_point cmfb_int 1g
+* Each amplifier gets its own imposed control voltage through 1 GH, first the stored one of the clocked copy and
+* then the one that the operating-point search finds. During the transient these sources stay fixed, because a
+* static amplifier that followed the copy's clock kicks would stall the time step.
+vcmfb_buf cmfb_point_buf 0 {vdd/3}
+vcmfb_int cmfb_point_int 0 {vdd/3}
+lcmfb_buf cmfb_point_buf cmfb_buf 1g
+lcmfb_int cmfb_point_int cmfb_int 1g
 rcmfb_buf cmfb_buf xbuf.cmg 1e15 noisy=0
 rcmfb_int cmfb_int xint.cmg 1e15 noisy=0
 
@@ -144,14 +160,14 @@ rshunt_intp outp int_dcp 1meg noisy=0
 rshunt_intn outn int_dcn 1meg noisy=0
 rshunt_bufp bufp buf_dcp 1meg noisy=0
 rshunt_bufn bufn buf_dcn 1meg noisy=0
-rshunt_cmbuf cmfb_point cmfb_buf 1meg noisy=0
-rshunt_cmint cmfb_point cmfb_int 1meg noisy=0
+rshunt_cmbuf cmfb_point_buf cmfb_buf 1meg noisy=0
+rshunt_cmint cmfb_point_int cmfb_int 1meg noisy=0
 rtran_intp outp sump 1meg noisy=0
 rtran_intn outn sumn 1meg noisy=0
 rtran_bufp bufp topp 1meg noisy=0
 rtran_bufn bufn topn 1meg noisy=0
-rtran_cmbuf cmfb_point xbuf.cmg 1meg noisy=0
-rtran_cmint cmfb_point xint.cmg 1meg noisy=0
+rtran_cmbuf cmfb_point_buf xbuf.cmg 1meg noisy=0
+rtran_cmint cmfb_point_int xint.cmg 1meg noisy=0
 
 * CLOCKED COPY
 * Third amplifier on its own bias, inputs at vcm, running its SC CMFB for 24 clock periods.

@@ -676,3 +676,50 @@ Faults met on the way, each fixed in the script:
   run across the centre line.
 - nwell.2a and hvi.5 (Magic): the well boxes of the booster pairs and the switch PMOS ended short of the
   generated cells' own wells and left 0.14 um slits. The boxes now cover the cells' wells.
+
+Amplifier gain
+--------------
+
+The folded cascode gave about 50 dB (323 at zero output at tt, 119 at the 0.4 V peaks at ff, 105 C,
+1.62 V), against 66 dB at zero output and 60 dB at the peaks wanted at every corner and at that crossing.
+The attempts below are from a study deck of rt_ota alone (an ideal CMFB, the filter's rt_bias, 1.5 pF a side)
+and from ``signoff sim signoff/rotatingtap.toml loop --corner tt`` on the schematic.
+
+- Longer channels alone. Output-stack devices at L = 1 to 2 um and the PMOS sources at 1.2 um, on a wider
+  unit so that every mirror keeps one length, gave 64.4 dB at zero output and 62.6 dB at the peaks at tt,
+  ss and ff, but 54.8 dB at the hot crossing's negative peak, where the NMOS cascode keeps 54 mV over Vdsat.
+  The large NMOS cascodes (W = 120 um, L = 1 um) and input pair moved the folding pole down, and the
+  buffer's phase margin fell from 81 to 62 degrees at tt. The crossing's peak needs more than channel length,
+  because its NMOS stack has 136 mV over its two Vdsat to share.
+- Gain-boosted NMOS cascodes. A booster per side (a regular-threshold PMOS pair, so its tail sits above the
+  cascode gate, an NMOS mirror load, 2.5 uA) holds each folding node at fr, the folding level of the CMFB
+  reference branch. The first cut kept the large NMOS devices of the attempt above by mistake, and its
+  booster crossed over near 36 MHz, under the buffer's own crossover: phase margin 52 degrees. A faster
+  booster (10 uA) made it 40 degrees. A 0.5 pF gate capacitor puts the booster's crossover near 5 MHz, which
+  gave 56 degrees, and a run with the boosters disconnected (59 degrees) showed that the remaining loss came
+  from the large NMOS devices, not from the boosters.
+- Final design. The NMOS side goes back to its first short-channel sizes, with the boosters on its cascodes,
+  the PMOS sources at L = 1.2 um and their cascodes at L = 1 um, and the vcp diode longer (L = 2 um), so the
+  PMOS sources sit 0.4 to 0.6 V under vdd, clear of triode at the peaks. The study deck gives 72.5, 71.1 and
+  71.1 dB at zero output at tt, ss and ff (71.8, 70.7 and 69.6 dB at the peaks), and 67.7 and 61.9 dB at the
+  hot crossing. The loop bench gives 81 degrees of buffer margin at tt and 88 degrees in the booster loops.
+  The figures of the drawn amplifier are in the datasheet.
+- The planted fault ``ota_vcn_diode_wide`` (the vcn diode 5 um wide) left the model's gain inside its window
+  once the cascodes were boosted: the amplifier keeps about 57 dB with it at tt in the study deck. The fault
+  now guards the new row ``ota_gain``, which it fails by 9 dB.
+
+Loop bench operating point
+--------------------------
+
+- The loop bench imposed the clocked copy's stored CMFB voltage on both amplifiers. At 72 dB the buffer's
+  output common mode in the resets came out 9 mV from vcm, and at the hot crossing a first secant search
+  ran it 365 mV away. In a reset the buffer's outputs are shorted and its inputs held at vcm, so its output
+  common mode has no DC path, and a change of 0.2 uV at the sink gates moved it by 11.5 mV. Operating points
+  there fell on one of two values, whatever the step or the tolerances (reltol down to 1e-9). The buffer's
+  1 GH DC path now stays in for every configuration, which holds the outputs at vcm in a reset, and the
+  search nulls the error plus 10 MOhm times the path's common-mode current. Every configuration now ends
+  within 0.1 mV at tt.
+- ngspice's control language substitutes no ``{$var}`` inside an ``if`` condition and has no ``sgn``; the
+  first searches stalled on both. The search keeps its state in plainly named vectors.
+- A drawn amplifier keeps its net names and loses its device names, so the headroom and gate-capacitance
+  probes now read copies of the devices, held at the originals' terminal voltages by controlled sources.

@@ -225,3 +225,30 @@ the sign-off tool's rules before the work started.
        40 minutes against the 30-minute aim.
      - The model's own gain row runs at tt alone, and each bench's CPU minutes are recorded.
      - Row ``model_gain`` and fault ``ota_vcn_diode_wide``, in CI. CPU record in the README notes.
+   * - H1
+     - The variant's held-output row asked for at most 0.4 mV of drift over the whole window, which the next
+       stage's capacitor and each CMFB refresh exceed on a correct design.
+     - The settled output at the end of every half slot of the window is held to its value at the end of
+       slot 5 phi1, with the next stage's 0.5 pF switched on from the start of that half slot.
+     - Not built yet: the decimating variant's hold row.
+   * - H2
+     - The CPU plan overflowed itself, and the variant's runs push CI into a third wave of filter runs.
+     - Each landing records the filter run's CPU before and after its extractions, and each bench's CPU
+       minutes. The lp filter runs drop the THD part of their record.
+     - README notes, from the CI run. The lp record is not cut yet; the overrun is recorded there.
+   * - H3
+     - At 70 dB the loop bench's imposed CMFB point must be right to a few microvolts, which the clocked
+       copy's transient cannot give, so loop rows would fail on a correct design.
+     - The loop bench searches operating points for each amplifier's control voltage until its output common
+       mode is within 0.1 mV of vcm (with the DC path's current where the path holds the outputs), prints the
+       distance from the transient's value, and biases the peak-gain points the same way. The 10 mV window
+       stays. The noise and model benches run the same search.
+     - Loop bench at every corner, and fault ``cmfb_point_offset`` (50 mV added after the search), in CI.
+   * - H4
+     - In the variant an lp change always cuts one path's window.
+     - Both valids clear at an applied lp change and return at the start of a whole window.
+     - Not built yet: the variant's logic bench.
+   * - H5
+     - rt_tapsel's gate carries the signal and a plain gate is dead near 0.8 V at ss cold.
+     - Built like rt_sampler's gates and held to the signal-gate budget.
+     - Not built yet: the variant's switch bench rows.

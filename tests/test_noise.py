@@ -153,3 +153,19 @@ def test_non_finite_value_fails():
 def test_negative_variance_fails():
     with pytest.raises(ValueError, match="finite positive"):
         noise.buffer_ota([1e-12], 12e-12, [-1e-9])
+
+
+def test_net_wiring_reads_the_estimate_of_a_schematic():
+    text = ".subckt rt_ota inp inn\ncw_inn inn vss 4.5f\n.ends\n"
+    assert noise.net_wiring(text, "rt_ota", "inn", "cw_inn") == pytest.approx(4.5e-15)
+
+
+def test_net_wiring_sums_the_extracted_capacitors_of_a_drawn_cell():
+    text = ".subckt rt_ota inp inn vss\nCw0 inn inp 1e-15\nCw1 vss inn 2.5e-15\nCw2 inp vss 7e-15\n.ends\n"
+    assert noise.net_wiring(text, "rt_ota", "inn", "cw_inn") == pytest.approx(3.5e-15)
+
+
+def test_net_wiring_fails_without_either():
+    text = ".subckt rt_ota inp inn vss\nCw2 inp vss 7e-15\n.ends\n"
+    with pytest.raises(ValueError):
+        noise.net_wiring(text, "rt_ota", "inn", "cw_inn")

@@ -7,6 +7,9 @@ from . import array, ngspice, noise
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 CIRCUIT = BENCHES / "phase_configs.sp"
 NOISE_DECK = BENCHES / "noise_configs.sp"
+LOOP_DECK = BENCHES / "loop.sp"
+SEARCH_START = "* CMFB SEARCH"
+SEARCH_END = "* end of the CMFB search"
 
 READS = [f"read{k}" for k in range(5)]
 DUMPS = [f"dump{k}" for k in range(5)]
@@ -35,9 +38,19 @@ class Noise:
     cmfb_point: float      # imposed sink-gate voltage, V
 
 
+def cmfb_search(loop_deck=LOOP_DECK):
+    """The loop bench's CMFB operating-point search, which the phase-configuration decks run as their own."""
+    text = Path(loop_deck).read_text()
+    start = text.find(SEARCH_START)
+    end = text.find(SEARCH_END)
+    if start < 0 or end < start:
+        raise ValueError(f"{loop_deck} has no CMFB search between '{SEARCH_START}' and '{SEARCH_END}'")
+    return text[start:end + len(SEARCH_END)]
+
+
 def fill(template, header, netlist_path):
     return (template.replace("{header}", header).replace("{netlist}", str(netlist_path))
-            .replace("{configs}", str(CIRCUIT)))
+            .replace("{configs}", str(CIRCUIT)).replace("{cmfb_search}", cmfb_search()))
 
 
 def check_cells(netlist, cells=CELLS):
@@ -65,10 +78,10 @@ def measure_loads(header, netlist_path, workdir, cgg_buffer, cgg_integrator):
     caps["cf"] = measured.cf
     noise.check_design(caps)
     next_stage = noise.spice_number(re.search(r"^cnextp\s+\S+\s+\S+\s+(\S+)", CIRCUIT.read_text(), re.M)[1])
-    buffer_wires = noise.read_wire(netlist, "rt_holdbank", "cw_topp") + noise.read_wire(netlist, "rt_ota", "cw_inn")
+    buffer_wires = noise.read_wire(netlist, "rt_holdbank", "cw_topp") + noise.net_wiring(netlist, "rt_ota", "inn", "cw_inn")
     array_input = noise.worst_parasitic(measured.input)
     integrator_wires = (array_input + noise.read_wire(netlist, "rt_taps", "cw_sump")
-                        + noise.read_wire(netlist, "rt_ota", "cw_inn"))
+                        + noise.net_wiring(netlist, "rt_ota", "inn", "cw_inn"))
     return Loads(
         ch=noise.worst_side(caps["ch"]),
         taps=tuple(noise.worst_side(pair) for pair in caps["taps"]),

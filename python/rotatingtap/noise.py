@@ -102,6 +102,26 @@ def read_wire(text, cell, name):
     raise ValueError(f"{cell} has no capacitor {name}")
 
 
+def net_wiring(text, cell, net, estimate):
+    """Wire capacitance in F of a net of one cell: its estimate while the cell is a schematic, and the sum of the
+    extracted capacitors on the net once it is drawn."""
+    lines = _subcircuits(text).get(cell.lower())
+    if lines is None:
+        raise ValueError(f"the netlist has no subcircuit {cell}")
+    for words in lines:
+        if words[0].lower() == estimate.lower() and len(words) >= 4:
+            return spice_number(words[3])
+    total = 0.0
+    found = False
+    for words in lines:
+        if words[0][0].lower() == "c" and len(words) >= 4 and net.lower() in (words[1].lower(), words[2].lower()):
+            total += spice_number(words[3])
+            found = True
+    if not found:
+        raise ValueError(f"{cell} has neither the wire estimate {estimate} nor an extracted capacitor on {net}")
+    return total
+
+
 def spice_number(word):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
