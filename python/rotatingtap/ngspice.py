@@ -17,19 +17,21 @@ def run(text, name, workdir):
 class Run:
     """A deck running in batch mode in the background."""
 
-    # The output goes straight to the log file: a pipe that nobody reads until the end would stall a long run.
+    # The output goes straight to log files: a pipe that nobody reads until the end would stall a long run.
+    # The notes on stderr go to a file of their own, because unbuffered, they split the figure lines.
     def __init__(self, deck, log_path):
         self.log_path = log_path
-        with open(log_path, "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                            stderr=subprocess.STDOUT)
+        self.notes_path = log_path.with_suffix(".notes.log")
+        with open(log_path, "w") as log, open(self.notes_path, "w") as notes:
+            self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=notes)
 
     def wait(self):
         self.process.wait()
         log = self.log_path.read_text()
+        notes = self.notes_path.read_text()
         if self.process.returncode != 0:
             raise SimulationError(f"ngspice exited with {self.process.returncode}, see {self.log_path}")
-        errors = [line for line in log.splitlines() if ERROR.search(line)]
+        errors = [line for line in (log + "\n" + notes).splitlines() if ERROR.search(line)]
         if errors:
             raise SimulationError(f"ngspice reported: {errors[0].strip()}, see {self.log_path}")
         return log
