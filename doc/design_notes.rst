@@ -723,3 +723,61 @@ Loop bench operating point
   first searches stalled on both. The search keeps its state in plainly named vectors.
 - A drawn amplifier keeps its net names and loses its device names, so the headroom and gate-capacitance
   probes now read copies of the devices, held at the originals' terminal voltages by controlled sources.
+
+Earlier run records
+-------------------
+
+These notes stood in the README up to commit 4e53ef0, before rt_ota and rt_sampler were drawn. Their figures
+are from the schematic amplifier of that landing (about 50 dB of open-loop gain) and the first drawing of the
+array.
+
+- CI wall time. The ``bash .ci/run`` of the tables above (97e5909) took 2459 s, over the 30-minute aim. Its first
+  eight filter runs took 982 to 1132 s each, against 513 to 537 s for the same runs of 6de6f9e, with no other
+  work of ours on the machine, so the machine ran at about half speed for its first 18 minutes. The run of
+  6de6f9e, whose benches differ only in the flow's thread count (2 against 4) and in running the array's
+  configuration after the filter's, took 1836 s, 36 s over the aim. Summed over their runs as wall time with
+  eight runs sharing the cores, its benches took: filter 138.0 minutes (552 s a run on average, 573 s at the
+  longest), model 10.6 minutes (3 runs), phases 7.4, loop 5.8, flow 1.8, and startup, noise, switch and logic
+  under half a minute each. The planted faults ran after the rows, the model fault for 238 s. The run of
+  d2f0b1c took 1971 s (filter runs 609 s on average). The longest chain is the hot crossing's filter run,
+  which its row queues after every row of the locked file, then the model fault. On 2 cores CI would take
+  roughly 85 minutes; that case was not run.
+- Filter run cost. The filter bench runs at reltol 1e-4 with trtol = xtrtol = 10 and a TMAX of 10 ns in fast
+  mode and 20 ns in low-power mode. On the netlist of the earlier landing this took a tt run from 919 s to 475 s
+  in fast mode and from 1149 s to 476 s in lp, and agreed with a reltol 1e-5 run of the same netlist within
+  0.0001 dB in gain and 0.06 dB at fs/3 and in fir_error, with THD 0.3 dB apart in fast mode and 1.2 dB apart
+  in lp (both under -87 dBc there). doc/design_notes.rst has the whole record with timepoints and rejected
+  steps. On this landing's netlist with the schematic array, ``signoff sim signoff/rotatingtap.toml filter
+  --corner tt --at lp=0 --at vdd=1.8 --at temp=27 --samples 0 --schematic`` took 449 s.
+- ``make filter-tt``, run in a fresh clone of commit 322c181 with an empty HOME, built the sequencer library and
+  the array GDS and made one fast-mode filter run at tt in 667 s of wall time, with seven other filter runs
+  sharing the 8 cores (ngspice 653 s). It printed -0.603 dB at fs/20, THD -82.7 dBc, 74.6 dB at fs/3 and
+  fir_error -38.8 dB on the extracted array. The datasheet plots come from that run.
+- Drawn array. ``signoff run signoff/rt_array.toml`` passes DRC (KLayout and Magic), LVS and its rows. The
+  extraction keeps every unit its own device (no m or mult), and the centroid bench checks that count against
+  the GDS trace. The two halves are half-turn images of each other, so every P parasitic equals its N mirror.
+  A first drawing whose halves differed by up to 20% made the loop bench's differential injection fail
+  (doc/design_notes.rst, Amplifier), and the loop bench now measures each differential loop with the
+  common-mode loop held open.
+- Crossings. ``make -j8 crossings`` ran every short bench and the filter in both modes at the five crossings,
+  and at both ends of the input common mode at the two hot low-supply points, on the redrawn array
+  (doc/crossings.rst). Every row that holds at every corner is met there. The least THD is -65.0 dBc at ff,
+  105 C, 1.62 V in fast mode, where the gain is -0.704 dB.
+- Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
+  netlist by an .ac measurement. With the extracted array at tt it gives 270.99 uVrms in the CI run of 892f258 (the Cf-top parasitic is
+  45.1 fF, against the 18 fF wire estimate of the schematic). At the hot crossings it reads 296 to 328 uVrms
+  (``make -j8 crossings``, doc/crossings.rst), and 344 uVrms at the ff corner on the schematic array, where the
+  specification sets no noise limit.
+- Model. rt_filter_model takes the buffer's and the integrator's open-loop gain at zero output and at the
+  0.4 V peaks, their crossovers in the read and dump configurations, the capacitors and the noise terms
+  from block runs of the model bench at each corner, and agrees with a 14-frame transistor record of the
+  bench's own within 0.019 dB (ff). ``make model-sweep`` gives its full response and a THD of -74.3 dBc over a
+  1024-sample record at tt (doc/model_sweep.rst); the transistors give -83.2 dBc over the filter bench's
+  20-sample record at tt. We read the gap as the model's square law for 1/A overstating the distortion; it
+  was not analysed further.
+- Sequencer. The self-checking bench compares 96 outputs of the model with ideal parameters against the
+  five-tap response within 1 uV and checks every enable in every half slot, the reset test finds no unknown
+  output, and the routed block has no violation with 0.224 ns of setup slack (slow) and 0.208 ns of hold
+  slack (fast) after a 5% derate.
+- The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
+  not counted.

@@ -240,7 +240,7 @@ the sign-off tool's rules before the work started.
      - At 70 dB the loop bench's imposed CMFB point must be right to a few microvolts, which the clocked
        copy's transient cannot give, so loop rows would fail on a correct design.
      - The loop bench searches operating points for each amplifier's control voltage until its output common
-       mode is within 0.1 mV of vcm (with the DC path's current where the path holds the outputs), prints the
+       mode is within 0.5 mV of vcm (with the DC path's current where the path holds the outputs), prints the
        distance from the transient's value, and biases the peak-gain points the same way. The 10 mV window
        stays. The noise and model benches run the same search.
      - Loop bench at every corner, and fault ``cmfb_point_offset`` (50 mV added after the search), in CI.

@@ -102,9 +102,9 @@ signoff/rt_array.toml:
 | cell | file | contents |
 |---|---|---|
 | rt_filter | cells/rt_filter.spice | top level, no devices of its own |
-| rt_sampler | cells/rt_sampler.spice | input and readback transmission gates, lvt devices |
+| rt_sampler | cells/rt_sampler.spice, layout/rt_sampler.py | input and readback transmission gates, lvt devices, drawn with P and N mirror-equal |
 | rt_holdbank | cells/rt_holdbank.spice | six hold pairs of 0.75 pF, top-plate sample and read switches, buffer reset switches |
-| rt_ota | cells/rt_ota.spice | folded cascode with lvt PMOS input pair and switched-capacitor CMFB, used as buffer and integrator |
+| rt_ota | cells/rt_ota.spice, layout/rt_ota.py | folded cascode with lvt PMOS input pair, gain-boosted NMOS cascodes and switched-capacitor CMFB, used as buffer and integrator, drawn with a common-centroid input quad |
 | rt_taps | cells/rt_taps.spice | tap charge and dump switches, Cf reset gates, 2 pF output load a side |
 | rt_array | cells/rt_array.spice, layout/rt_array.py | 48 unit cap_mim_m3_1 capacitors: taps 1-3-4-3-1 and Cf = 12 units a side, drawn in common centroid with a dummy ring |
 | rt_bias | cells/rt_bias.spice | beta multiplier with DC-sensed start-up, 4:1 mirrors on lp, vcm divider with 12.7 pF |
