@@ -413,7 +413,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
 * cannot give. Each search starts from the amplifier's last point, the copy's value at first. The error is the
 * output common mode's distance from vcm plus 10 MOhm times the common-mode current in the DC path, which carries
 * the error where the path holds the outputs. The control steps out, doubling from 1 uV, until the error changes
-* sign, then false position (Illinois) narrows it to 0.1 mV. The two amplifiers share no DC path, so they are
+* sign, then false position (Illinois) narrows it to 0.5 mV. The two amplifiers share no DC path, so they are
 * searched one after the other. The 10 mV window below judges what they reach.
     foreach amp $search_amps
       strcmp is_buf "$amp" "buf"
@@ -441,7 +441,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       let const.bracketed = 0
       let const.side = 0
       let const.steps = 0
-      dowhile abs(fbest) gt 1e-4 and steps lt 40
+      dowhile abs(fbest) gt 5e-4 and steps lt 40
         alter vcmfb_{$amp} dc = $&x
         op
         let const.f = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$path}_offp) + i(v{$path}_offn))

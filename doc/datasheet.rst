@@ -7,14 +7,15 @@ H(z) = (1 + 3z^-1 + 4z^-2 + 3z^-3 + z^-4)/12. It samples at fs = 1 MS/s from a 6
 
 Each figure says where it comes from:
 
-- schematic: the transistor netlists of every block from their schematics, with junction areas and
-  estimated wire loads, and the extracted unit array rt_array, which is the only drawn analog block
-  (signoff labels these rows "on the schematic");
-- extracted: rt_array's capacitance extraction alone, or the routed sequencer with its extracted parasitics;
+- extracted blocks: the filter's transistors with the capacitance extractions of the three drawn blocks
+  (rt_array, rt_ota and rt_sampler) and the schematics of the others, with junction areas and estimated wire
+  loads (signoff labels these rows "on the schematic", because rt_holdbank, rt_taps, rt_bias and rt_phases
+  are not drawn yet);
+- extracted: one drawn block's extraction alone, or the routed sequencer with its extracted parasitics;
 - model: rt_filter_model, the real-number SystemVerilog model in Icarus, with the block figures of a corner.
 
 Unless a table names another run, its figures are from ``bash .ci/run`` in a fresh clone of commit
-97e5909 beside the shared folder, with an empty HOME.
+d3ea5e8 beside the shared folder, with an empty HOME.
 
 Operation
 ---------
@@ -95,7 +96,7 @@ Timing
 Electrical characteristics
 --------------------------
 
-.. list-table:: Filter bench, schematic, CI run
+.. list-table:: Filter bench, extracted blocks, CI run
    :header-rows: 1
 
    * - figure
@@ -110,109 +111,108 @@ Electrical characteristics
      - tt, 8 mismatch samples
    * - gain at fs/20
      - dB
-     - -0.633
-     - -0.627
-     - -0.656
-     - -0.632
-     - -0.630
-     - -0.644
-     - -0.704
-     - -0.639 to -0.630
+     - -0.498
+     - -0.485
+     - -0.506
+     - -0.506
+     - -0.500
+     - -0.510
+     - not finished
+     - -0.500 to -0.495
    * - attenuation at fs/3
      - dB
-     - 75.1
-     - 73.2
-     - 75.0
-     - 74.9
-     - 74.1
-     - 74.8
-     - 72.5
-     - 69.3 to 83.0
+     - 71.8
+     - 66.5
+     - 77.7
+     - 77.3
+     - 69.1
+     - 84.3
+     - not finished
+     - 66.5 to 76.7
    * - THD at fs/20, 0.8 Vppd
      - dBc
-     - -83.2
-     - -82.7
-     - -79.1
-     - -87.6
-     - -88.5
-     - -87.1
-     - -65.0
-     - -87.1 to -75.1
+     - -92.1
+     - -81.2
+     - -108.1
+     - -95.4
+     - -80.6
+     - -110.6
+     - not finished
+     - -90.8 to -77.1
    * - error against the ideal response
      - dB
-     - -36.6
-     - -37.0
-     - -35.2
-     - -36.7
-     - -36.8
-     - -35.9
-     - -32.8
-     - -36.8 to -36.2
+     - -62.7
+     - -53.2
+     - -68.1
+     - -68.4
+     - -66.0
+     - -62.4
+     - not finished
+     - -65.9 to -59.4
    * - supply power
      - mW
-     - 0.926
-     - 0.519
-     - 1.576
-     - 0.292
-     - 0.163
-     - 0.512
-     - 1.185
-     - 0.879 to 0.963
+     - 0.968
+     - 0.584
+     - 1.573
+     - 0.298
+     - 0.180
+     - 0.492
+     - not finished
+     - 0.918 to 1.021
    * - output offset, untrimmed
      - mV
-     - 0.0005
-     - -0.0001
-     - 0.0016
-     - 0.0004
-     - 0.0001
-     - -0.0005
-     - 0.0039
-     - -19.2542 to 17.7998
+     - 0.0095
+     - 0.0076
+     - 0.0111
+     - 0.0070
+     - 0.0062
+     - 0.0072
+     - not finished
+     - -26.1679 to 20.1151
    * - fs/3 input folded to DC
      - dBc
-     - -97.3
-     - -89.7
-     - -89.2
-     - -93.7
-     - -112.6
-     - -95.2
-     - -74.7
-     - -105.2 to -89.4
+     - -91.7
+     - -78.4
+     - -103.8
+     - -99.2
+     - -83.4
+     - -141.2
+     - not finished
+     - -101.0 to -88.9
    * - fs/3 input folded to fs/6
      - dBc
-     - -117.3
-     - -122.9
-     - -121.5
-     - -108.8
-     - -126.7
-     - -127.8
-     - -116.9
-     - -90.4 to -77.2
+     - -100.5
+     - -95.8
+     - -103.2
+     - -118.5
+     - -103.8
+     - -112.5
+     - not finished
+     - -98.2 to -77.6
    * - buffer output in slot 5 phi1
      - mV
-     - 0.0001
-     - 0.0031
-     - 0.0001
-     - 0.0001
-     - 0.0055
-     - 0.0001
-     - 0.0005
-     - 0.0366 to 1.0889
+     - 0.0136
+     - 3.6638
+     - 0.0090
+     - 0.0156
+     - 2.2505
+     - 0.0039
+     - not finished
+     - 0.1362 to 0.5952
 
 Corners: tt is 1.8 V, 27 C; ss is 1.62 V, -40 C with high resistors and capacitors; ff is 1.98 V, 105 C
 with low resistors and capacitors. Fast mode runs at fs = 1 MS/s, low-power mode (lp) at 250 kS/s. The
 last column spans the eight fixed-seed mismatch samples, in which the kit varies every transistor and every
-unit capacitor of the extracted array.
+unit capacitor of the extracted array. The run at ff, 105 C, 1.62 V had not finished when this was written.
 
 Hold-bank mismatch
 ------------------
 
 An fs/3 input folds to DC and to fs/6 through mismatch between the six hold pairs, which take the samples
 in rotation. The filter bench measures both tones in the fs/3 record of every run, relative to the fs/3
-input. Without mismatch they stay under -89 dBc at the three corners in both modes, and the fold to DC
-reads -74.7 dBc at the hot low-supply crossing. The eight mismatch samples give:
+input. The eight mismatch samples give:
 
-.. list-table:: Mismatch samples at tt, fast mode, schematic, CI run
+.. list-table:: Mismatch samples at tt, fast mode, extracted blocks, CI run
    :header-rows: 1
 
    * - sample
@@ -221,48 +221,138 @@ reads -74.7 dBc at the hot low-supply crossing. The eight mismatch samples give:
      - fs/3 folded to fs/6 (dBc)
      - attenuation at fs/3 (dB)
    * - 1
-     - -19.25
-     - -102.8
-     - -83.4
-     - 75.9
+     - 5.36
+     - -92.8
+     - -98.2
+     - 66.5
    * - 2
-     - 7.16
-     - -101.8
-     - -85.3
-     - 69.3
+     - 20.12
+     - -97.2
+     - -81.8
+     - 68.1
    * - 3
-     - -3.38
-     - -105.2
-     - -89.1
-     - 73.0
+     - -4.35
+     - -92.3
+     - -81.2
+     - 69.7
    * - 4
-     - 17.80
-     - -89.4
-     - -79.9
-     - 74.4
+     - 6.71
+     - -101.0
+     - -77.6
+     - 75.1
    * - 5
-     - -2.61
-     - -101.1
-     - -90.4
-     - 70.4
+     - -4.02
+     - -90.1
+     - -91.9
+     - 69.9
    * - 6
-     - 14.55
-     - -91.8
-     - -82.3
-     - 70.8
+     - 4.30
+     - -89.3
+     - -79.2
+     - 68.6
    * - 7
-     - -13.37
-     - -97.1
-     - -77.2
-     - 76.4
+     - -26.17
+     - -92.2
+     - -79.9
+     - 76.7
    * - 8
-     - -15.60
-     - -99.5
-     - -87.2
-     - 83.0
+     - -8.67
+     - -88.9
+     - -92.9
+     - 75.3
 
 The offsets are untrimmed differential output offsets of the fs/20 record. Eight fixed-seed samples show
 their spread, not a yield.
+
+Amplifier
+---------
+
+rt_ota is a folded cascode with an lvt PMOS input pair, NMOS cascodes held by two gain boosters, long-channel
+PMOS sources and cascodes, and a switched-capacitor CMFB. Each booster holds its folding node at the folding
+level of the CMFB reference branch, with its crossover near 5 MHz, under the main loops' 20 to 100 MHz. The
+loop bench gives the open-loop gain at the amplifier's pins in every read (buffer) and every dump
+(integrator), at zero output and at the 0.4 V differential peaks, each point biased by its own search of the
+CMFB control voltage.
+
+.. list-table:: Open-loop gain, extracted rt_ota
+   :header-rows: 1
+
+   * - figure
+     - source
+     - tt
+     - ss
+     - ff
+     - ff, 105 C, 1.62 V
+   * - least of reads and dumps, zero output
+     - loop bench, filter's cells, outside CI
+     - 72.2 dB
+     - not measured
+     - not measured
+     - 69.1 dB (tt process)
+   * - least of reads and dumps, 0.4 V peaks
+     - loop bench, filter's cells, outside CI
+     - 71.6 dB
+     - not measured
+     - not measured
+     - 65.0 dB (tt process)
+   * - read configuration alone, zero output
+     - ``signoff run signoff/rt_ota.toml``
+     - 72.2 dB
+     - 70.9 dB
+     - 70.6 dB
+     - not run
+   * - read configuration alone, 0.4 V peaks
+     - ``signoff run signoff/rt_ota.toml``
+     - 71.6 dB
+     - 70.5 dB
+     - 69.3 dB
+     - not run
+   * - booster loop phase margin, least
+     - loop bench, filter's cells, outside CI
+     - 87.9 deg
+     - not measured
+     - not measured
+     - 89.0 deg (tt process)
+
+The loop bench figures are from ``signoff sim signoff/rotatingtap.toml loop --corner tt --samples 0 --at lp=0``
+on the tree of commit 287a017 (the search window then 0.1 mV), which also ran the crossing's supply and
+temperature on the tt process. The CI run of d3ea5e8 gave no loop figure, because every loop run went past
+signoff's time-out (README, Results). The rt_ota rows are from that CI run. At tt the same loop run gave
+80.1 and 71.1 degrees of buffer margin (differential and common mode), 85.9 and 85.6 degrees for the
+integrator, 649 mV of tail room and, at the crossing, 67.6 mV of NMOS cascode room at the negative peak.
+
+Drawn blocks
+------------
+
+.. list-table:: Drawn blocks, ``signoff run`` of each block's configuration in the CI run
+   :header-rows: 1
+
+   * - block
+     - area
+     - DRC (KLayout and Magic) and LVS
+     - its own row
+   * - rt_array
+     - 24,611 um2
+     - pass
+     - DC weight 0.99987 to 0.99990 (0.999 to 1.001), and the centroid, notch, symmetry and mismatch rows
+   * - rt_ota
+     - 4,623 um2
+     - pass
+     - open-loop gain at the peaks, at least 69.3 dB (60 dB)
+   * - rt_sampler
+     - 362 um2
+     - pass
+     - largest gate time constant 0.99 ns at ss (2 ns)
+
+.. image:: rt_ota_layout.png
+
+rt_ota (``make layout-plot``), its P and N halves mirror images about the vertical centre line, with the
+input quad at the centre and the MIM capacitors of the CMFB at the bottom.
+
+.. image:: rt_sampler_layout.png
+
+rt_sampler (``make layout-plot``): PMOS above NMOS, the readback gates next to the centre line, P and N
+mirror images.
 
 Model
 -----
@@ -271,49 +361,37 @@ rt_filter_model takes its amplifier gains, settling, capacitors and noise from b
 at each corner, and the bench compares its gain at fs/20 with a 14-frame transistor record of its own (8
 fitted outputs). The specification asks for agreement within 0.15 dB.
 
-.. list-table:: Model against transistors, fs/20, 0.8 Vppd, CI run
+.. list-table:: Model against transistors, fs/20, 0.8 Vppd, tt, outside CI
    :header-rows: 1
 
    * - figure
      - source
      - tt
-     - ss
-     - ff
    * - gain, model
      - model
-     - -0.618 dB
-     - -0.616 dB
-     - -0.635 dB
+     - -0.505 dB
    * - gain, transistors
-     - schematic
-     - -0.632 dB
-     - -0.626 dB
-     - -0.654 dB
+     - extracted blocks
+     - -0.498 dB
    * - difference
-     - model and schematic
-     - 0.014 dB
-     - 0.010 dB
-     - 0.019 dB
+     - model and extracted blocks
+     - 0.007 dB
    * - buffer open-loop gain, zero output and 0.4 V peak
-     - schematic
-     - 323 and 286
-     - 319 and 288
-     - 290 and 243
+     - extracted blocks
+     - 3837 and 3587
    * - integrator open-loop gain, zero output and 0.4 V peak
-     - schematic
-     - 324 and 287
-     - 321 and 290
-     - 291 and 244
+     - extracted blocks
+     - 4002 and 3733
    * - buffer and integrator crossover
-     - schematic
-     - 76.7 and 23.3 MHz
-     - 58.0 and 16.9 MHz
-     - 95.1 and 30.3 MHz
+     - extracted blocks
+     - 71.3 and 22.0 MHz
    * - integrator settling residual
-     - schematic
-     - 9.2e-06
-     - 2.2e-04
-     - 2.8e-07
+     - extracted blocks
+     - 1.8e-05
+
+These are from ``signoff sim signoff/rotatingtap.toml model --corner tt --samples 0 --at lp=0`` on the tree
+of commit 287a017. In the CI run of d3ea5e8 every model run went past the bench's time-out, so no corner has
+a CI figure.
 
 The full response and a long-record THD come from the model alone. ``make model-sweep`` on commit 547017a
 ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2 on the model.
@@ -322,47 +400,47 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
 
 .. include:: model_sweep.rst
 
-.. list-table:: Other benches, schematic, CI run
+.. list-table:: Other benches, extracted blocks
    :header-rows: 1
 
    * - figure
      - least or worst
      - where
-     - bench
+     - bench and run
    * - output noise to fs/2 (estimate)
-     - 271 uVrms
+     - 289 uVrms
      - tt
-     - noise
-   * - buffer phase margin, differential and common mode
-     - 80.4 and 65.9 deg
-     - tt lp, ss lp
-     - loop
-   * - integrator phase margin, differential and common mode
-     - 86.6 and 79.8 deg
-     - ff lp, ss
-     - loop
-   * - input pair tail headroom
-     - 414 mV
-     - ss
-     - loop
-   * - NMOS cascode room at the negative output peak
-     - 52.1 mV
-     - ff, 105 C, 1.62 V
-     - loop
-   * - largest switch time constant
-     - 1.19 ns
-     - ss
-     - switch
-   * - least non-overlap gap and early lead
-     - 3.23 and 0.85 ns
-     - ff
-     - phases
+     - noise, CI run
    * - bias start-up from a 10 us ramp
      - 8.5 us
      - ss
-     - startup
+     - startup, CI run
+   * - buffer phase margin, differential and common mode
+     - 80.1 and 71.1 deg
+     - tt
+     - loop, outside CI
+   * - integrator phase margin, differential and common mode
+     - 85.9 and 85.6 deg
+     - tt
+     - loop, outside CI
+   * - input pair tail headroom
+     - 649 mV
+     - tt
+     - loop, outside CI
+   * - NMOS cascode room at the negative output peak
+     - 67.6 mV
+     - tt process, 105 C, 1.62 V
+     - loop, outside CI
+   * - largest switch time constant
+     - 1.19 ns
+     - ss
+     - switch, outside CI
+   * - least non-overlap gap and early lead
+     - 3.23 and 0.85 ns
+     - ff
+     - phases, CI run of 97e5909 (rt_phases and the switch gates it drives are unchanged)
 
-.. list-table:: rt_array alone, extracted, ``signoff run signoff/rt_array.toml`` in the CI run
+.. list-table:: rt_array alone, extracted, ``signoff run signoff/rt_array.toml`` in the CI run of d3ea5e8
    :header-rows: 1
 
    * - figure
@@ -371,6 +449,9 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
    * - fs/3 attenuation of the measured weights
      - 95.6 dB (least)
      - ff
+   * - sum of the tap capacitances over Cf
+     - 0.99987 to 0.99990
+     - ff to ss
    * - largest group-centroid offset in the GDS
      - 0 um
      - layout
@@ -412,6 +493,9 @@ The noise estimate at ff, where the specification sets no limit, is higher than 
 
 Crossings
 ---------
+
+This section predates the boosted amplifier and the drawn rt_ota and rt_sampler: its figures are from the
+schematic amplifier of about 50 dB and were not rerun.
 
 ``make -j8 crossings`` ran the filter and the short benches once at the crossings of the specification's
 ranges, on the tree of commit 892f258 (schematic, extracted array). That tree still decoded lp from the

@@ -781,3 +781,37 @@ array.
   slack (fast) after a 5% derate.
 - The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
   not counted.
+
+Filter run cost with the drawn amplifier and sampler
+----------------------------------------------------
+
+One tt fast-mode filter run, ``signoff sim ... filter --corner tt --at lp=0 --at vdd=1.8 --at temp=27
+--samples 0``, on the tree of commit 287a017's parent with the boosted amplifier, once with the schematics of
+rt_ota and rt_sampler (which had already lost their wire estimates to the drawing) and once with their
+extractions (a copy of the configuration with their layout keys). Both ran at the same time, beside two loop
+bench runs, on the 8-core machine.
+
+========================  ================  ================
+figure                    schematic         extracted
+========================  ================  ================
+ngspice wall time (s)     571               1156
+accepted timepoints       80,833            81,863
+rejected timepoints       33,476            34,995
+matrix load time (s)      not read          806
+gain at fs/20 (dB)        -0.500            -0.498
+THD at fs/20 (dBc)        -93.4             -92.1
+fir_error (dB)            -66.9             -62.7
+========================  ================  ================
+
+The step count barely moves, and the time per step doubles. The extraction keeps every finger its own device
+(161 transistors in rt_ota against 55 in its schematic) and adds 338 wire capacitors a copy, and device
+evaluation (matrix load) takes 70% of the run. Fewer, wider fingers in rt_ota's drawing are the next lever.
+
+Loop bench cost
+---------------
+
+- In the CI run of d3ea5e8 the loop runs on the drawn amplifier ran past signoff's time-out for a bench run
+  (the logs stop mid-analysis after about 25 minutes), so every loop row gave no value there. Each operating
+  point of the extracted amplifier needs gmin stepping (about 2 s a point with eight runs sharing the cores),
+  and a search to 0.1 mV often ran its 40 steps, because the operating points come out in steps of about
+  0.1 mV. The search now stops at 0.5 mV, inside the 1 mV asked of it, and the bench has 60 minutes a run.

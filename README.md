@@ -26,57 +26,45 @@ enter the coefficients.
 
 ## Results
 
-The tables below are the two `signoff run` tables of `bash .ci/run` (`make test`) in a fresh clone of commit
-97e5909 beside the shared folder, with an empty HOME, copied as that run printed them
-(`build/signoff/NAME/spec/table.md`). The CI runs of 6de6f9e and d2f0b1c printed the same two tables. Every
-analog block is simulated from its schematic netlist, with junction areas and estimated wire loads, except
-rt_array, which is drawn and simulated from its extraction in every bench of both configurations. signoff
-labels the filter rows "on the schematic" because the other analog blocks are not drawn. The model row
-compares rt_filter_model, the real-number model in Icarus with the block figures of each corner, against the
-transistors, and the flow rows come from the routed sequencer with its extracted parasitics.
+rt_array, rt_ota and rt_sampler are drawn, and every filter, loop, noise, model and switch run simulates their
+extractions; the other analog blocks are schematics with junction areas and estimated wire loads, so signoff
+labels the filter rows "on the schematic". The model row compares rt_filter_model, the real-number model in
+Icarus with the block figures of each corner, against the transistors, and the flow rows come from the routed
+sequencer with its extracted parasitics.
 
-Both configurations end in SIGNOFF PASS. The filter configuration meets all 29 of its items, and its four
-planted faults (a start-up that never trips, an offset CMFB point, a vcn diode drawn too wide, a read pointer
-one pair behind) are each caught by their row. The stretch THD row at the hot low-supply crossing is missed
-(-65.0 against -70 dBc) and gates nothing. The array's configuration passes DRC, LVS, extraction, its rows
-and the planted layout fault. `signoff/pending` is empty.
+The CI run of d3ea5e8 (`bash .ci/run` in a fresh clone beside the shared folder, with an empty HOME) did not
+end within this landing's session, and it cannot pass: every loop run and every model run went past signoff's
+time-out for a bench run (30 minutes; 20 for the model), so the loop rows (phase margins, tail and cascode
+room, open-loop gain, booster margin) and the model rows gave no value there. The drawn amplifier's operating
+points are slow to solve, and the loop bench's search of the CMFB point ran its 40 steps too often. HEAD gives
+both benches 60 minutes a run and stops the search at 0.5 mV (doc/design_notes.rst, Loop bench cost). One
+loop run at tt with the 0.5 mV window finished in about 15 minutes beside five other runs, outside CI; the
+60-minute limits have not been exercised. Those rows stand in `signoff/pending` until a CI run measures them.
 
-signoff/rotatingtap.toml:
+The three drawn blocks' configurations ended SIGNOFF PASS in that run, and their tables follow as printed. The
+filter's own table was not written, because the run had not ended; the figures below are from the logs of the
+filter, noise, startup, logic and flow runs that had finished (build/signoff/rotatingtap/spec/BENCH/RUN).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.65566 | dB | ff | -0.65566 | -0.62676 | met on the schematic |
-| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 73.213 | dB | ss | 73.213 | 75.094 | met on the schematic |
-| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 74.068 | dB | ss lp=1 | 74.068 | 74.893 | met on the schematic |
-| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 69.324 | dB | tt sample 2 | 69.324 | 82.997 | met on the schematic |
-| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -79.06 | dBc | ff | -83.193 | -79.06 | met on the schematic |
-| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 270.99 | uVrms | tt | 270.99 | 270.99 | met on the schematic |
-| Supply power, fast mode (1 MS/s) | at most 4 | 0.926 | mW | tt | 0.926 | 0.926 | met on the schematic |
-| Supply power, low-power mode (250 kS/s) | at most 1.1 | 0.29227 | mW | tt lp=1 | 0.29227 | 0.29227 | met on the schematic |
-| Stretch: attenuation at fs/3 at typical | at least 50 | 75.094 | dB | tt | 75.094 | 75.094 | met on the schematic (stretch) |
-| Stretch: THD at fs/20 | at most -70 | -79.06 | dBc | ff | -83.193 | -79.06 | met on the schematic (stretch) |
-| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -36.578 | dB | tt | -36.578 | -36.578 | met on the schematic |
-| Output samples against the ideal five-tap response, every corner | at most -30 | -35.195 | dB | ff | -37.002 | -35.195 | met on the schematic |
-| Readout buffer differential loop phase margin, least over its phase configurations | at least 60 | 80.411 | deg | tt lp=1 | 80.411 | 81.275 | met on the schematic |
-| Readout buffer common-mode loop phase margin, least over its phase configurations | at least 45 | 65.853 | deg | ss lp=1 | 65.853 | 71.777 | met on the schematic |
-| Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 86.615 | deg | ff lp=1 | 86.615 | 87.428 | met on the schematic |
-| Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 79.758 | deg | ss lp=0 | 79.758 | 86.51 | met on the schematic |
-| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5134 | us | ss | 6.0082 | 8.5134 | met on the schematic |
-| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 | 0.018931 | dB | ff | 0.009959 | 0.018931 | met on the schematic |
-| Self-checking sequencer bench around the model, mismatched samples | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Output samples compared by the self-checking bench | at least 60 | 96 |  | tt | 96 | 96 | met |
-| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224 | ns | tt | 0.224 | 0.224 | met |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2077 | ns | tt | 0.2077 | 0.2077 | met |
-| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | met on the schematic |
-| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -65.048 | dBc | ff temp=105 vdd=1.62 | -65.048 | -65.048 | missed on the schematic (stretch) |
-| Input pair tail headroom, least of both amplifiers | at least 100 | 414.05 | mV | ss | 414.05 | 868.53 | met on the schematic |
-| Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 0.51738 | 1.1932 | met on the schematic |
-| Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates, both clock edges | at least 2 | 3.233 | ns | ff | 3.233 | 5.709 | met on the schematic |
-| Least lead of an early phase control falling before its main phase controls, at the switch gates | at least 0.5 | 0.8454 | ns | ff | 0.8454 | 1.536 | met on the schematic |
-| NMOS cascode Vds - Vdsat at the negative output peak, least of both amplifiers, fast hot low-supply crossing | at least 50 | 52.096 | mV | ff temp=105 vdd=1.62 | 52.096 | 52.096 | met on the schematic |
-| Real-number model's own gain at fs/20, with the block figures of the corner | at least -0.75, at most -0.25 | -0.61827 | dB | tt | -0.61827 | -0.61827 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Runs |
+|---|---|---|---|---|---|
+| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.5059 to -0.4849 | dB | tt, ss, ff | 3 |
+| Gain at fs/20, centred window (project row gain_centred) | at least -0.60, at most -0.40 | -0.5059 to -0.4849 | dB | tt, ss, ff | 3 |
+| Attenuation at fs/3 relative to the fs/20 gain, fast mode | at least 40 | 66.488 | dB | ss | 3 |
+| Attenuation at fs/3 relative to the fs/20 gain, low-power mode | at least 40 | 69.103 | dB | ss_lp_1 | 3 |
+| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 66.513 | dB | tt_sample_1 | 8 |
+| THD at fs/20, 0.8 Vppd, fast mode | at most -60 (stretch -70) | -81.206 | dBc | ss | 3 |
+| Output samples against the ideal five-tap response, every corner | at most -30 (project row function_margin: -40) | -53.219 | dB | ss | 3 |
+| Supply power, fast mode (1 MS/s), tt | at most 4 | 0.96786 | mW | tt | 1 |
+| Supply power, low-power mode (250 kS/s), tt | at most 1.1 | 0.29799 | mW | tt_lp_1 | 1 |
+| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 288.88 | uVrms | tt | 1 |
+| Bias start-up from a 10 us supply ramp | at most 20 | 8.5043 | us | ss | 3 |
+| Self-checking sequencer bench: mismatched samples, outputs compared | at most 0, at least 60 | 0, 96 |  | tt | 1 |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 1 |
+| Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 1 |
+| Worst setup and hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224, 0.2077 | ns | tt | 1 |
+
+Every figure above is met. The fast hot low-supply crossing's filter run (THD, centred gain) and the switch and
+phases benches had not finished when this was written.
 
 signoff/rt_array.toml:
 
@@ -84,9 +72,22 @@ signoff/rt_array.toml:
 |---|---|---|---|---|---|---|---|
 | Largest distance of a group centroid (taps 0+3, taps 1+4, tap 2, Cf, each side) from the centre of the active units, traced in the built GDS | at most 0.01 | 0 | um | tt | 0 | 0 | met |
 | Attenuation at fs/3 relative to fs/20 of the FIR built from the measured weights | at least 60 | 95.607 | dB | ff | 95.607 | 97.944 | met |
+| Sum of the tap capacitances over Cf, each side | at least 0.999, at most 1.001 | 0.99987 |  | ff | 0.99987 | 0.9999 | met |
 | Largest P/N difference of the mirror-pair parasitics: each tap top and the Cf top to everything but its own bottom plate, and the buffer to integrator output couplings bp-fop against bn-fon and bp-fon against bn-fop | at most 0.05 | 0 | fF | tt | 0 | 0 | met |
 | Re of H(fs/3)/H(DC) over the predicted sigma, capacitor-only mismatch | at least 0.75, at most 1.3 | 1.0497 |  | tt, sigma of 64 samples | 1.0497 | 1.0497 | met |
 | Im of H(fs/3)/H(DC) over the predicted sigma, capacitor-only mismatch | at least 0.75, at most 1.3 | 0.98032 |  | tt, sigma of 64 samples | 0.98032 | 0.98032 | met |
+
+signoff/rt_ota.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Open-loop gain at the +-0.4 V differential output peaks, buffer read configuration with its load | at least 60 | 69.28 | dB | ff | 69.28 | 71.552 | met |
+
+signoff/rt_sampler.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest gate time constant over 0.29 to 0.79 V with its bus load, input and readback gates | at most 2 | 0.98794 | ns | ss | 0.14612 | 0.98794 | met |
 
 ## Documents
 
@@ -131,7 +132,7 @@ signoff/rt_array.toml:
 
 From the repository root:
 
-    make filter-tt      # builds the sequencer library and the array, and simulates one fast-mode filter run at tt
+    make filter-tt      # builds the sequencer library and the drawn blocks, and simulates one fast-mode filter run at tt
     make test           # the Python tests, then signoff run on each configuration, then signoff/pending
     make model-sweep    # the model bench at tt, then the model's full response and 1024-sample THD (doc/model_sweep.rst)
     make flow           # the sequencer through the OpenROAD flow into build/flow; make flow-plot draws it
@@ -143,8 +144,9 @@ The crossings run outside CI, two simulations at a time with `make -j2`, and wri
     make -j2 crossings          # both
 
 `make test` is the test command that CI runs (`.ci/run` installs what it needs first). Icarus Verilog,
-Verilator, ngspice, OpenROAD with its flow scripts and Yosys come with the machine, and `.ci/run` stops if one
-is missing.
+Verilator, ngspice, Magic, OpenROAD with its flow scripts and Yosys come with the machine, and `.ci/run` stops
+if one is missing. The layouts are drawn by `make layout` (KLayout's Python module, with the transistors from
+Magic's kit generators) into build/gds, and `make layout-plot` draws their pictures.
 
 ## Sign-off
 
@@ -155,53 +157,24 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 ## Notes
 
-- CI wall time. The `bash .ci/run` of the tables above (97e5909) took 2459 s, over the 30-minute aim. Its first
-  eight filter runs took 982 to 1132 s each, against 513 to 537 s for the same runs of 6de6f9e, with no other
-  work of ours on the machine, so the machine ran at about half speed for its first 18 minutes. The run of
-  6de6f9e, whose benches differ only in the flow's thread count (2 against 4) and in running the array's
-  configuration after the filter's, took 1836 s, 36 s over the aim. Summed over their runs as wall time with
-  eight runs sharing the cores, its benches took: filter 138.0 minutes (552 s a run on average, 573 s at the
-  longest), model 10.6 minutes (3 runs), phases 7.4, loop 5.8, flow 1.8, and startup, noise, switch and logic
-  under half a minute each. The planted faults ran after the rows, the model fault for 238 s. The run of
-  d2f0b1c took 1971 s (filter runs 609 s on average). The longest chain is the hot crossing's filter run,
-  which its row queues after every row of the locked file, then the model fault. On 2 cores CI would take
-  roughly 85 minutes; that case was not run.
-- Filter run cost. The filter bench runs at reltol 1e-4 with trtol = xtrtol = 10 and a TMAX of 10 ns in fast
-  mode and 20 ns in low-power mode. On the netlist of the earlier landing this took a tt run from 919 s to 475 s
-  in fast mode and from 1149 s to 476 s in lp, and agreed with a reltol 1e-5 run of the same netlist within
-  0.0001 dB in gain and 0.06 dB at fs/3 and in fir_error, with THD 0.3 dB apart in fast mode and 1.2 dB apart
-  in lp (both under -87 dBc there). doc/design_notes.rst has the whole record with timepoints and rejected
-  steps. On this landing's netlist with the schematic array, `signoff sim signoff/rotatingtap.toml filter
-  --corner tt --at lp=0 --at vdd=1.8 --at temp=27 --samples 0 --schematic` took 449 s.
-- `make filter-tt`, run in a fresh clone of commit 322c181 with an empty HOME, built the sequencer library and
-  the array GDS and made one fast-mode filter run at tt in 667 s of wall time, with seven other filter runs
-  sharing the 8 cores (ngspice 653 s). It printed -0.603 dB at fs/20, THD -82.7 dBc, 74.6 dB at fs/3 and
-  fir_error -38.8 dB on the extracted array. The datasheet plots come from that run.
-- Drawn array. `signoff run signoff/rt_array.toml` passes DRC (KLayout and Magic), LVS and its rows. The
-  extraction keeps every unit its own device (no m or mult), and the centroid bench checks that count against
-  the GDS trace. The two halves are half-turn images of each other, so every P parasitic equals its N mirror.
-  A first drawing whose halves differed by up to 20% made the loop bench's differential injection fail
-  (doc/design_notes.rst, Amplifier), and the loop bench now measures each differential loop with the
-  common-mode loop held open.
-- Crossings. `make -j8 crossings` ran every short bench and the filter in both modes at the five crossings,
-  and at both ends of the input common mode at the two hot low-supply points, on the redrawn array
-  (doc/crossings.rst). Every row that holds at every corner is met there. The least THD is -65.0 dBc at ff,
-  105 C, 1.62 V in fast mode, where the gain is -0.704 dB.
-- Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
-  netlist by an .ac measurement. With the extracted array at tt it gives 270.99 uVrms in the CI run of 892f258 (the Cf-top parasitic is
-  45.1 fF, against the 18 fF wire estimate of the schematic). At the hot crossings it reads 296 to 328 uVrms
-  (`make -j8 crossings`, doc/crossings.rst), and 344 uVrms at the ff corner on the schematic array, where the
-  specification sets no noise limit.
-- Model. rt_filter_model takes the buffer's and the integrator's open-loop gain at zero output and at the
-  0.4 V peaks, their crossovers in the read and dump configurations, the capacitors and the noise terms
-  from block runs of the model bench at each corner, and agrees with a 14-frame transistor record of the
-  bench's own within 0.019 dB (ff). `make model-sweep` gives its full response and a THD of -74.3 dBc over a
-  1024-sample record at tt (doc/model_sweep.rst); the transistors give -83.2 dBc over the filter bench's
-  20-sample record at tt. We read the gap as the model's square law for 1/A overstating the distortion; it
-  was not analysed further.
-- Sequencer. The self-checking bench compares 96 outputs of the model with ideal parameters against the
-  five-tap response within 1 uV and checks every enable in every half slot, the reset test finds no unknown
-  output, and the routed block has no violation with 0.224 ns of setup slack (slow) and 0.208 ns of hold
-  slack (fast) after a 5% derate.
-- The measured supply power counts rt_filter's own supply. The sequencer runs in d_cosim and its power is
-  not counted.
+- Drawn blocks. rt_array, rt_ota and rt_sampler are drawn (layout/*.py, built by `make layout` into
+  build/gds), each with its own configuration in signoff/ (DRC in KLayout and Magic, LVS, capacitance
+  extraction and one row on the block alone). Every filter, loop, noise, model and switch run of the filter
+  configuration simulates their extractions. rt_holdbank, rt_taps, rt_bias and rt_phases are still
+  schematics with estimated wire loads.
+- Amplifier. rt_ota's NMOS cascodes are gain-boosted, and its PMOS sources and cascodes have long channels.
+  The loop bench finds each amplifier's CMFB control voltage by a search of operating points and prints the
+  open-loop gain at zero output and at the 0.4 V differential peaks in every read and dump.
+- One run while designing: `make filter-tt`, or `signoff sim signoff/rotatingtap.toml BENCH --corner tt`.
+- CI time and CPU: the CI run of d3ea5e8 is over both limits and had not ended 70 minutes after
+  it started, when this was written. Its filter runs took 1168 to 1244 s each with eight sharing the cores,
+  twice the schematic amplifier's cost (doc/design_notes.rst, Filter run cost), so the sixteen filter runs
+  alone are about 320 CPU minutes. Its loop runs used their whole 30 minutes before the time-out and its
+  model runs their 20 minutes, about 330 CPU minutes more. Before this landing, CI took 29 min 55 s and 172
+  CPU minutes (4e53ef0). The levers in sight are fewer, wider fingers in rt_ota's drawing (device evaluation
+  is 70% of a filter run), the loop bench's operating points, and the lp record without its THD part.
+- The crossings (`make crossings`, doc/crossings.rst) were not run on this amplifier or on the drawn
+  blocks; doc/crossings.rst is from the tree of 892f258.
+- The lp filter runs still carry the THD part of their record, which no lp row needs; cutting it (about 9
+  CPU minutes) is not done.
+- Earlier run records, with the figures of the schematic amplifier, are in doc/design_notes.rst.
