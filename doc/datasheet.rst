@@ -434,11 +434,11 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
    * - largest switch time constant
      - 1.19 ns
      - ss
-     - switch, outside CI
+     - switch, CI run
    * - least non-overlap gap and early lead
-     - 3.23 and 0.85 ns
+     - 3.17 and 0.88 ns
      - ff
-     - phases, CI run of 97e5909 (rt_phases and the switch gates it drives are unchanged)
+     - phases, CI run
 
 .. list-table:: rt_array alone, extracted, ``signoff run signoff/rt_array.toml`` in the CI run of d3ea5e8
    :header-rows: 1

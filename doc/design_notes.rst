@@ -706,7 +706,10 @@ and from ``signoff sim signoff/rotatingtap.toml loop --corner tt`` on the schema
   The figures of the drawn amplifier are in the datasheet.
 - The planted fault ``ota_vcn_diode_wide`` (the vcn diode 5 um wide) left the model's gain inside its window
   once the cascodes were boosted: the amplifier keeps about 57 dB with it at tt in the study deck. The fault
-  now guards the new row ``ota_gain``, which it fails by 9 dB.
+  now targets the new row ``ota_gain``, which it would fail by 9 dB on the schematic. Once rt_ota was drawn,
+  its patch no longer reaches any filter run, because they simulate the extraction: a loop run at tt with
+  the patch applied read 72.19 dB, as without it. The fault stays as a listed miss in signoff/pending until
+  layout/rt_ota.py can draw the same change (the diode's two halves share a unit with xmb3's).
 
 Loop bench operating point
 --------------------------

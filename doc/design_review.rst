@@ -224,7 +224,8 @@ the sign-off tool's rules before the work started.
      - The model's planted fault would rerun the model bench at every corner, and the CI estimate was
        40 minutes against the 30-minute aim.
      - The model's own gain row runs at tt alone, and each bench's CPU minutes are recorded.
-     - Row ``model_gain`` and fault ``ota_vcn_diode_wide``, in CI. CPU record in the README notes.
+     - Row ``model_gain``, in CI. Fault ``ota_vcn_diode_wide`` now targets ``ota_gain`` and is a listed miss
+       since rt_ota is drawn (README notes). CPU record in the README notes.
    * - H1
      - The variant's held-output row asked for at most 0.4 mV of drift over the whole window, which the next
        stage's capacitor and each CMFB refresh exceed on a correct design.

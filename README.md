@@ -43,7 +43,7 @@ loop run at tt with the 0.5 mV window finished in about 15 minutes beside five o
 
 The three drawn blocks' configurations ended SIGNOFF PASS in that run, and their tables follow as printed. The
 filter's own table was not written, because the run had not ended; the figures below are from the logs of the
-filter, noise, startup, logic and flow runs that had finished (build/signoff/rotatingtap/spec/BENCH/RUN).
+filter, noise, startup, switch, phases, logic and flow runs that had finished (build/signoff/rotatingtap/spec/BENCH/RUN).
 
 | Row | Limit | Worst | Unit | Where | Runs |
 |---|---|---|---|---|---|
@@ -62,9 +62,12 @@ filter, noise, startup, logic and flow runs that had finished (build/signoff/rot
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 1 |
 | Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 1 |
 | Worst setup and hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224, 0.2077 | ns | tt | 1 |
+| Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 3 |
+| Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates | at least 2 | 3.171 | ns | ff | 3 |
+| Least lead of an early phase control before its main phase controls, at the switch gates | at least 0.5 | 0.8799 | ns | ff | 3 |
 
-Every figure above is met. The fast hot low-supply crossing's filter run (THD, centred gain) and the switch and
-phases benches had not finished when this was written.
+Every figure above is met. The fast hot low-supply crossing's filter run (THD, centred gain) and the planted
+faults had not finished when this was written.
 
 signoff/rt_array.toml:
 
@@ -177,4 +180,8 @@ everything that failed stands in `signoff/pending`, with its reason.
   blocks; doc/crossings.rst is from the tree of 892f258.
 - The lp filter runs still carry the THD part of their record, which no lp row needs; cutting it (about 9
   CPU minutes) is not done.
+- The planted fault ota_vcn_diode_wide patches rt_ota's schematic, which no filter run simulates now that
+  rt_ota is drawn, so it is not caught; it stands in `signoff/pending`. With cmfb_point_offset applied to
+  HEAD, a loop run at tt (stopped after the first reads) moved the buffer's output common mode 556 mV and
+  gave those reads no margin, so buffer_pm cannot be printed, as the fault needs.
 - Earlier run records, with the figures of the schematic amplifier, are in doc/design_notes.rst.
