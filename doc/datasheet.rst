@@ -117,7 +117,7 @@ Electrical characteristics
      - -0.506
      - -0.500
      - -0.510
-     - not finished
+     - -0.511
      - -0.500 to -0.495
    * - attenuation at fs/3
      - dB
@@ -127,7 +127,7 @@ Electrical characteristics
      - 77.3
      - 69.1
      - 84.3
-     - not finished
+     - 75.0
      - 66.5 to 76.7
    * - THD at fs/20, 0.8 Vppd
      - dBc
@@ -137,7 +137,7 @@ Electrical characteristics
      - -95.4
      - -80.6
      - -110.6
-     - not finished
+     - -79.7
      - -90.8 to -77.1
    * - error against the ideal response
      - dB
@@ -147,7 +147,7 @@ Electrical characteristics
      - -68.4
      - -66.0
      - -62.4
-     - not finished
+     - -60.5
      - -65.9 to -59.4
    * - supply power
      - mW
@@ -157,7 +157,7 @@ Electrical characteristics
      - 0.298
      - 0.180
      - 0.492
-     - not finished
+     - 1.207
      - 0.918 to 1.021
    * - output offset, untrimmed
      - mV
@@ -167,7 +167,7 @@ Electrical characteristics
      - 0.0070
      - 0.0062
      - 0.0072
-     - not finished
+     - 0.0109
      - -26.1679 to 20.1151
    * - fs/3 input folded to DC
      - dBc
@@ -177,7 +177,7 @@ Electrical characteristics
      - -99.2
      - -83.4
      - -141.2
-     - not finished
+     - -89.5
      - -101.0 to -88.9
    * - fs/3 input folded to fs/6
      - dBc
@@ -187,7 +187,7 @@ Electrical characteristics
      - -118.5
      - -103.8
      - -112.5
-     - not finished
+     - -99.2
      - -98.2 to -77.6
    * - buffer output in slot 5 phi1
      - mV
@@ -197,13 +197,13 @@ Electrical characteristics
      - 0.0156
      - 2.2505
      - 0.0039
-     - not finished
+     - 0.0294
      - 0.1362 to 0.5952
 
 Corners: tt is 1.8 V, 27 C; ss is 1.62 V, -40 C with high resistors and capacitors; ff is 1.98 V, 105 C
 with low resistors and capacitors. Fast mode runs at fs = 1 MS/s, low-power mode (lp) at 250 kS/s. The
 last column spans the eight fixed-seed mismatch samples, in which the kit varies every transistor and every
-unit capacitor of the extracted array. The run at ff, 105 C, 1.62 V had not finished when this was written.
+unit capacitor of the extracted array.
 
 Hold-bank mismatch
 ------------------

@@ -62,12 +62,14 @@ filter, noise, startup, switch, phases, logic and flow runs that had finished (b
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 1 |
 | Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 1 |
 | Worst setup and hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224, 0.2077 | ns | tt | 1 |
+| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 (stretch -70) | -79.719 | dBc | ff temp=105 vdd=1.62 | 1 |
+| Gain at fs/20 at that crossing, centred window (project row gain_centred_hot) | at least -0.60, at most -0.40 | -0.51112 | dB | ff temp=105 vdd=1.62 | 1 |
 | Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 3 |
 | Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates | at least 2 | 3.171 | ns | ff | 3 |
 | Least lead of an early phase control before its main phase controls, at the switch gates | at least 0.5 | 0.8799 | ns | ff | 3 |
 
-Every figure above is met. The fast hot low-supply crossing's filter run (THD, centred gain) and the planted
-faults had not finished when this was written.
+Every figure above is met, the stretch THD at the hot low-supply crossing included (-79.7 against -70 dBc,
+where the schematic amplifier gave -65.0). The planted faults had not run when this was written.
 
 signoff/rt_array.toml:
 
