@@ -419,15 +419,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       strcmp is_buf "$amp" "buf"
       if $is_buf = 0
         set on = $bo
-        set path = buf
       else
         set on = $io
-        set path = int
       end
       let const.x0 = xa_{$amp}
       alter vcmfb_{$amp} dc = $&x0
       op
-      let const.f0 = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$path}_offp) + i(v{$path}_offn))
+      let const.f0 = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$amp}_offp) + i(v{$amp}_offn))
       destroy all
       let const.xbest = x0
       let const.fbest = f0
@@ -444,7 +442,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       dowhile abs(fbest) gt 5e-4 and steps lt 40
         alter vcmfb_{$amp} dc = $&x
         op
-        let const.f = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$path}_offp) + i(v{$path}_offn))
+        let const.f = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$amp}_offp) + i(v{$amp}_offn))
         destroy all
         if abs(f) lt abs(fbest)
           let const.xbest = x
@@ -488,7 +486,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       let const.fa_{$amp} = fbest
     end
 * end of the CMFB search
-    let const.cm_bad = abs(fa_buf) gt 1e-3 or abs(fa_int) gt 1e-3
 
 * Zero output: search distance, output common mode and tail room
     if sign = 0

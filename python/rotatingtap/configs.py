@@ -78,10 +78,11 @@ def measure_loads(header, netlist_path, workdir, cgg_buffer, cgg_integrator):
     caps["cf"] = measured.cf
     noise.check_design(caps)
     next_stage = noise.spice_number(re.search(r"^cnextp\s+\S+\s+\S+\s+(\S+)", CIRCUIT.read_text(), re.M)[1])
-    buffer_wires = noise.read_wire(netlist, "rt_holdbank", "cw_topp") + noise.net_wiring(netlist, "rt_ota", "inn", "cw_inn")
+    amplifier_input = noise.net_wiring(netlist, "rt_ota", "inn", "cw_inn")
+    buffer_wires = noise.read_wire(netlist, "rt_holdbank", "cw_topp") + amplifier_input
     array_input = noise.worst_parasitic(measured.input)
     integrator_wires = (array_input + noise.read_wire(netlist, "rt_taps", "cw_sump")
-                        + noise.net_wiring(netlist, "rt_ota", "inn", "cw_inn"))
+                        + amplifier_input)
     return Loads(
         ch=noise.worst_side(caps["ch"]),
         taps=tuple(noise.worst_side(pair) for pair in caps["taps"]),

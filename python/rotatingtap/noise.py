@@ -108,9 +108,8 @@ def net_wiring(text, cell, net, estimate):
     lines = _subcircuits(text).get(cell.lower())
     if lines is None:
         raise ValueError(f"the netlist has no subcircuit {cell}")
-    for words in lines:
-        if words[0].lower() == estimate.lower() and len(words) >= 4:
-            return spice_number(words[3])
+    if any(words[0].lower() == estimate.lower() for words in lines):
+        return read_wire(text, cell, estimate)
     total = 0.0
     found = False
     for words in lines:
