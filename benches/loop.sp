@@ -504,10 +504,18 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
         echo "ota_idd_ua = $&idd_b"
       end
       echo "buffer_{$cfg_b}_ocm_mv = $&ocm_b"
+      let const.cm_bad = abs(ocm_b) gt 10
       if $run_i = 1
         echo "integrator_{$cfg_i}_ocm_mv = $&ocm_i"
+        let const.cm_bad = cm_bad or (abs(ocm_i) gt 10)
       end
       destroy all
+* Margins, gains and room mean nothing at an operating point outside the 10 mV window, so the run stops here and
+* prints no summary: every row on this bench is left without a value.
+      if cm_bad ne 0
+        echo "loop bench: an output common mode is more than 10 mV from vcm in configuration $k; the run stops"
+        quit
+      end
     end
 
 * Output stacks at the first read's and the first dump's peak, where P is at the negative peak and N at the
@@ -581,7 +589,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       set name = integrator
       set dm = 1
       set run = $run_i
-      let const.cm_bad = abs(ocm_i) gt 10
     else
       set y = buf
       set x = bx
@@ -590,7 +597,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       set name = buffer
       set dm = $dm_b
       set run = 1
-      let const.cm_bad = abs(ocm_b) gt 10
     end
 
     if $run = 1
@@ -669,7 +675,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
           let fc = exp(ln(fr[kx]) + wx*(ln(fr[kx+1]) - ln(fr[kx])))
           let pmv = 180 + phd[kx] + wx*(phd[kx+1] - phd[kx])
         end
-        let bad = cm_bad or (fc lt 0) or (real(tt[0]) lt 0)
+        let bad = (fc lt 0) or (real(tt[0]) lt 0)
         let fcm = fc/1e6
         strcmp is_cm "$mode" "cm"
         strcmp is_bst "$mode" "bst"
