@@ -99,7 +99,7 @@ def main():
         print(f"filter_post: {error}", file=sys.stderr)
         return 1
 
-    print("filter figures from the schematic transient of rt_filter")
+    print("filter figures from the transistor transient of rt_filter, drawn blocks extracted")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

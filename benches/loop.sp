@@ -7,7 +7,7 @@
 .include ../cells/rt_array.spice
 .include ../cells/rt_taps.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 noopiter
 .param lp=0
 .param tclk={lp > 0.5 ? 1/1.5e6 : 1/6e6}
 .param tstop={24.5*tclk - 1n}

@@ -4,7 +4,7 @@
 .include {netlist}
 .include {configs}
 
-.options reltol=1e-4
+.options reltol=1e-4 noopiter
 
 .control
 set noaskquit

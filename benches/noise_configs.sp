@@ -4,7 +4,7 @@
 .include {netlist}
 .include {configs}
 
-.options reltol=1e-4 sparse
+.options reltol=1e-4 sparse noopiter
 
 * NOISE INPUT
 * .noise needs an input source with an AC value; this one drives nothing.

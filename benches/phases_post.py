@@ -36,7 +36,7 @@ def main():
         print(f"phases_post: {error}", file=sys.stderr)
         return 1
 
-    print("phase figures from the schematic transient of rt_phases with its switch gates")
+    print("phase figures from the transistor transient of rt_phases with its switch gates, drawn blocks extracted")
     figures = {
         "gap_ns": timing.gap,
         "lead_ns": timing.lead,

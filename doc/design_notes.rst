@@ -708,8 +708,13 @@ and from ``signoff sim signoff/rotatingtap.toml loop --corner tt`` on the schema
   once the cascodes were boosted: the amplifier keeps about 57 dB with it at tt in the study deck. The fault
   now targets the new row ``ota_gain``, which it would fail by 9 dB on the schematic. Once rt_ota was drawn,
   its patch no longer reaches any filter run, because they simulate the extraction: a loop run at tt with
-  the patch applied read 72.19 dB, as without it. The fault stays as a listed miss in signoff/pending until
-  layout/rt_ota.py can draw the same change (the diode's two halves share a unit with xmb3's).
+  the patch applied read 72.19 dB, as without it.
+- The fault now draws the diode at L = 0.6 um instead of 1.5 um, in layout/rt_ota.py and in the schematic
+  alike, so LVS still passes. A 5 um diode was tried first in the drawing, and broke the bias routes, which
+  the script places from the unit's height. The fault is planted in rt_ota's own configuration, where a
+  zero-output gain row on the block bench (``gain``, at least 66 dB) catches it. ``signoff run
+  signoff/rt_ota.toml`` on a copy with the patch read 64.95, 65.40 and 62.34 dB at tt, ss and ff, against
+  72.17, 70.86 and 70.60 dB without it. A loop bench rerun at three corners was the costliest fault in CI.
 
 Loop bench operating point
 --------------------------
@@ -818,3 +823,18 @@ Loop bench cost
   point of the extracted amplifier needs gmin stepping (about 2 s a point with eight runs sharing the cores),
   and a search to 0.1 mV often ran its 40 steps, because the operating points come out in steps of about
   0.1 mV. The search now stops at 0.5 mV, inside the 1 mV asked of it, and the bench has 60 minutes a run.
+- The CI run of e7d83f4 finished every loop and model run within its 60 minutes and met every row on them,
+  but the whole CI took longer than the 2 hours it is given, so it did not land. Its filter configuration
+  alone took 5579 s, and the faults had not started.
+- Every operating point of the loop bench failed ngspice's first Newton pass and went on to gmin stepping
+  (514 of 514 analyses in a tt run, each AC sweep starting from its own operating point). ``option
+  noopiter`` skips the first pass. In direct ngspice runs of one tt loop deck (the run.sp of ``signoff sim
+  ... loop --corner tt``, two at a time, without signoff's one-thread start-up file), it took 1071 s of
+  user time against 1347 s, and every printed figure
+  agreed to its last digit (buffer margin 80.122 deg, gain 72.1898 dB). A third run with noopiter at
+  reltol 1e-5 printed the same figures. The loop, noise and model decks now set it.
+- A search that starts from the amplifier's last point needs 0 to 2 steps at tt, so a first step scaled by
+  the last slope of the error was tried and dropped: the tt run still made 514 operating points.
+- A loop run whose output common mode leaves the 10 mV window now stops there. The fault cmfb_point_offset
+  ended in 141 s at tt instead of running the whole bench (``signoff sim ... loop --corner tt`` on a copy
+  with its patch).

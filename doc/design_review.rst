@@ -52,7 +52,8 @@ First review
        high on a dead bias.
      - medium
      - The control voltage is taken from a short transient and imposed through a 1 GH inductor; a
-       configuration whose output common mode is more than 10 mV off gives no margin.
+       configuration whose output common mode is more than 10 mV off stops the run, so no loop row gets a
+       value.
      - Loop bench prints each configuration's output common mode. The planted fault
        ``cmfb_point_offset`` moves the imposed point by 50 mV and must withhold the margin, in CI.
    * - R6
@@ -224,8 +225,9 @@ the sign-off tool's rules before the work started.
      - The model's planted fault would rerun the model bench at every corner, and the CI estimate was
        40 minutes against the 30-minute aim.
      - The model's own gain row runs at tt alone, and each bench's CPU minutes are recorded.
-     - Row ``model_gain``, in CI. Fault ``ota_vcn_diode_wide`` now targets ``ota_gain`` and is a listed miss
-       since rt_ota is drawn (README notes). CPU record in the README notes.
+     - Row ``model_gain``, in CI. Fault ``ota_vcn_diode_wide`` draws the vcn diode short in layout and
+       netlist and is caught by the gain row of rt_ota's own configuration, in CI. CPU record in the README
+       notes.
    * - H1
      - The variant's held-output row asked for at most 0.4 mV of drift over the whole window, which the next
        stage's capacitor and each CMFB refresh exceed on a correct design.

@@ -58,7 +58,7 @@ def test_ideal_filter(tmp_path):
     result = run_post(tmp_path, VDD=1.8, LP=0)
     figures = figures_of(result)
     assert set(figures) == NAMES
-    assert any("schematic" in line and "=" not in line for line in result.stdout.splitlines())
+    assert any("transistor" in line and "=" not in line for line in result.stdout.splitlines())
     assert figures["gain_db"] == pytest.approx(-0.503, abs=0.001)
     assert figures["thd_db"] < -100
     assert figures["atten_db"] == pytest.approx(-0.5034 + 80.0, abs=0.05)
