@@ -607,7 +607,7 @@ the centre line, the two tracks change places there, one on a met1 jog and the o
 pair takes met1 on the other side in its next row. From the top the rows are:
 
 - the ib mirror: ten tail units about the ib diode, then halves of xmb1 and xmb2
-- xmtp and xmtn, alternating in units of two fingers, with the booster tails at the ends
+- xmtp and xmtn, alternating, with the booster tails at the ends
 - the PMOS cascodes, alternating, with halves of xmcpr and xmpcb
 - the input pair in its own well on tail, as D A B B A D over D B A A B D (A is xm1, D a dummy on tail)
 - the NMOS cascodes, alternating, with their gates on two lines above the row and halves of xmcr
@@ -616,14 +616,28 @@ pair takes met1 on the other side in its next row. From the top the rows are:
 The input pair is drawn whole, and a half turn about its centre exchanges xm1 and xm2 with their lines.
 Beside it each booster has its input pair in a well on its own tail, its loads, its 75 Ohm resistor and its
 gate capacitor. The CMFB resistor lies under the sinks, with Cc, Cs and the switches on both sides of it, and a
-p tap ring on vss surrounds the block. The cell is 56.1 by 82.3 um (rt_ota.area_um2 = 4622.6).
+p tap ring on vss surrounds the block. The cell is 56.1 by 129.1 um (rt_ota.area_um2 = 7247.1).
 
-Every device keeps its schematic size. The drawing splits the large ones into generator units (xmt into ten
-units of two 6 um fingers, xm1 and xm2 into quarters of two 7.5 um fingers) and the single-ended bias devices
-into mirror halves, which LVS merges again. Magic has generator procedures for the fixed-width high-poly
-resistors only, so the three 10 um resistors are drawn from rectangles as those cells are, and Magic extracts
-them as res_high_po w=10 l=1. In build/extracted/rt_ota.spice every MIM capacitor is its own device, and
-every probed inner net keeps its name.
+Every device keeps its schematic size. The large devices are split into units of one finger: xmd is one unit
+and xmt ten, xmtp and xmtn five each (12 um), the PMOS cascodes two each (15 um), the NMOS cascodes four each
+(10 um), the sinks five each (12 um), and xm1 and xm2 are quarters of 15 um. The single-ended bias devices are
+split into mirror halves, which LVS merges again. Magic extracts every gate finger as a device of its own,
+and the filter's two amplifiers are evaluated device by device in every run that simulates them, so the
+drawing keeps the fingers few. build/extracted/rt_ota.spice holds 99 MOSFETs, the four input dummies among
+them, against 55 in the schematic. The earlier drawing, from units of two fingers, gave 154 in a cell of
+56.1 by 82.3 um (4622.6 um2). A unit of one finger is twice as tall, so the rows are too.
+
+A unit of one finger has one source stripe and one drain stripe. In the P half every unit of a row has its
+source on the left, and the mirror image puts the N half's sources on the right, so each device of a P/N pair
+has units with current in both directions (two and two in the cascodes, three and two in xmtp, xmtn and the
+sinks). Mirroring every other unit would face like stripes, but with P and N alternating it would give all
+units of one device one direction and all units of its partner the other. The input quarters have their
+sources on the outer side of each half, so the half turn maps sources onto sources.
+
+Magic has generator procedures for the fixed-width high-poly resistors only, so the three 10 um resistors
+are drawn from rectangles as those cells are, and Magic extracts them as res_high_po w=10 l=1. In
+build/extracted/rt_ota.spice every MIM capacitor is its own device, and every probed inner net keeps its
+name.
 
 The gain bench (benches/ota.sp) reads the extracted amplifier alone in the buffer's read configuration. Its
 CMFB node is held by a search of operating points, which ends within 1 mV of vcm in 14 or 15 steps.
@@ -633,22 +647,29 @@ Gain at 1 kHz, dB                                              tt      ss      f
 =============================================================  ======  ======  ======
 gain_db, schematic (``signoff sim ... ota --schematic``)       72.50   71.08   71.07
 gain_peak_db, schematic                                        71.83   70.70   69.59
-gain_db, extraction (``signoff run signoff/rt_ota.toml``)      72.17   70.86   70.60
-gain_peak_db, extraction                                       71.55   70.52   69.28
+gain_db, extraction (``signoff run signoff/rt_ota.toml``)      72.67   71.52   70.95
+gain_peak_db, extraction                                       71.99   71.13   69.51
 =============================================================  ======  ======  ======
 
-The P and N halves extract alike to 0.1 fF. The wiring on the folding nodes is larger than the schematic's
+The extraction of the two-finger drawing read 72.17, 70.86 and 70.60 dB at zero output and 71.55, 70.52 and
+69.28 dB at the peaks, 0.2 to 0.7 dB less. The fingers of 10 to 15 um fall in the kit's model bins for
+widths of 7 um and more, as the schematic's devices do, where the 5 and 6 um fingers of the PMOS sources,
+NMOS cascodes and sinks fell in the bins from 5 to 7 um. We have not separated that from the change in
+wiring.
+
+The P and N halves extract alike to 0.12 fF. The wiring on the folding nodes is larger than the schematic's
 old estimate of 4.5 fF, mostly from the drain tracks over the input pair's tail stripes and the fp-fn track
-pairs.
+pairs. Against the two-finger drawing, outp and fp each carry 8 to 9 fF more, because the rows are taller
+and the risers between them longer.
 
 ==============================  ========  ========
 Extracted wiring, fF            P         N
 ==============================  ========  ========
-outp, outn (total)              34.195    34.180
-fp, fn (total)                  47.335    47.367
+outp, outn (total)              42.263    42.266
+fp, fn (total)                  56.235    56.118
 cmc to outp, cmc to outn        7.172     7.172
-inp, inn (total)                13.015    12.933
-gp to vss, gn to vss            9.861     9.956
+inp, inn (total)                13.748    13.670
+gp to vss, gn to vss            10.309    10.402
 ==============================  ========  ========
 
 Faults met on the way, each fixed in the script:
@@ -676,6 +697,17 @@ Faults met on the way, each fixed in the script:
   run across the centre line.
 - nwell.2a and hvi.5 (Magic): the well boxes of the booster pairs and the switch PMOS ended short of the
   generated cells' own wells and left 0.14 um slits. The boxes now cover the cells' wells.
+- LVS, vdd shorted to vss (units of one finger): the top edge of the switch well was a fixed coordinate, so
+  when the rows grew the well reached up over the gate capacitors and the substrate strip above row F. The
+  edge now follows the switch row.
+- m1.6 (KLayout and Magic) on the input quarters: the bar over the single gate pad of a unit of one finger
+  was 0.31 by 0.26 um, under the 0.083 um2 area. Bars now grow to 0.36 um along the pads.
+- Magic LU.3 in row B: at 12 um the row lay over 15 um from the well strips above row A and below row C. A
+  third strip now runs between rows B and C.
+- Magic LU.3 in the input pair: the middle of the pair lay over 15 um from the tap strips above and below it.
+  Tap columns beside the pair close them into a ring.
+- Magic LU.2 at the booster loads: once the rows grew, the loads lay over 15 um from the ring. A substrate
+  strip under each pair of loads takes their ground.
 
 Amplifier gain
 --------------

@@ -7,22 +7,23 @@ import klayout.db as db
 
 # DEVICES
 # Every transistor is a unit from Magic's generator without its guard ring. Wells, implants and taps are
-# drawn here around whole rows. The small devices take gate contacts on one end only (botc 0, topc 0), so
-# that their stripes can leave on met1 from the other end.
+# drawn here around whole rows. The large devices are built from units of one finger, because Magic extracts
+# every finger as a device of its own and every filter run evaluates each one. The small devices take gate
+# contacts on one end only (botc 0, topc 0), so that their stripes can leave on met1 from the other end.
 LVT_P = "sky130_fd_pr__pfet_01v8_lvt"
 NMOS = "sky130_fd_pr__nfet_01v8"
 REG_P = "sky130_fd_pr__pfet_01v8"
 DEVICES = {
-    "source": f"{LVT_P} w 6 l 1.2 nf 2",          # units of xmt, xmtp, xmtn and xmd
+    "source": f"{LVT_P} w 12 l 1.2 nf 1",         # units of xmt, xmtp, xmtn and xmd
     "source_half": f"{LVT_P} w 6 l 1.2 nf 1",     # halves of xmb1 and xmb2
     "booster_tail": f"{LVT_P} w 3 l 1.2 nf 1",
-    "pcascode": f"{LVT_P} w 7.5 l 1 nf 2",
+    "pcascode": f"{LVT_P} w 15 l 1 nf 1",
     "ref_pcascode": f"{LVT_P} w 3 l 1 nf 1",      # halves of xmcpr
     "pcascode_bias": f"{LVT_P} w 0.75 l 2 nf 1",  # halves of xmpcb
-    "input": f"{LVT_P} w 7.5 l 0.35 nf 2",        # quarters of xm1 and xm2, and the dummies
-    "ncascode": f"{NMOS} w 5 l 0.5 nf 2",
+    "input": f"{LVT_P} w 15 l 0.35 nf 1",         # quarters of xm1 and xm2, and the dummies
+    "ncascode": f"{NMOS} w 10 l 0.5 nf 1",
     "ref_ncascode": f"{NMOS} w 4 l 0.5 nf 1",     # halves of xmcr
-    "sink": f"{NMOS} w 6 l 0.5 nf 2",
+    "sink": f"{NMOS} w 12 l 0.5 nf 1",
     "ref_sink": f"{NMOS} w 2.75 l 0.5 nf 1",      # halves of xmsr
     "booster_input": f"{REG_P} w 4 l 0.5 nf 1 botc 0",
     "booster_load": f"{NMOS} w 2 l 1 nf 1 botc 0",
@@ -51,24 +52,24 @@ CROSS = 0.5         # crossover vias from the centre line
 GAP = 0.5           # between the diffusions of neighbouring units
 
 # PMOS ROWS
-Y_A = 0.0
-Y_B = Y_A - 7.6
-Y_C = Y_B - 8.3
+Y_A = 1.25
+Y_B = Y_A - 13.6
+Y_C = Y_B - 16.3
 X_SPINE = -26.6   # vdd riser, left edge of the well
 
 # INPUT PAIR
 # Two rows, A (xm1) and B (xm2) as D A B B A D over D B A A B D, each unit a quarter of its device.
-Y_Q = -33.8
-Y_D = (Y_Q + 4.4, Y_Q - 4.4)
+Y_Q = -57.8
+Y_D = (Y_Q + 8.15, Y_Q - 8.15)
 QUAD = ("DAB", "DBA")       # left half of each row from the outside in, mirrored for the right half
-QUAD_PITCH = 2.07
+QUAD_PITCH = 1.6
 X_INPUT = 7.4               # inp vertical, and inn at its mirror
 X_FOLD = 6.6                # fp vertical, and fn at its mirror
 X_TAIL = 4.1                # tail verticals from row A
 
 # NMOS ROWS
-Y_F = -49.7
-Y_G = Y_F - 7.6
+Y_F = -83.7
+Y_G = Y_F - 13.1
 
 # VERTICALS
 # met3 risers of the P half between the row groups.
@@ -80,27 +81,27 @@ X_BSP = -13.3
 X_VBN = -15.08      # vbn from row F down to the switches, between Cs and Cc
 
 # BOOSTERS AND BIAS
-Y_BOOST = -27.9
+Y_BOOST = -44.4
 X_BOOST = (-11.58, -10.0)   # xmgap, xmgbp
-Y_LOAD = -34.0
+Y_LOAD = -50.5
 X_LOAD = (-12.28, -10.2)    # xmgdp, xmgop
-XRGP = (-14.3, -40.9)
-GATE_CAP = (-20.5, -50.0)
-Y_BIAS = -36.4
+XRGP = (-14.3, -57.4)
+GATE_CAP = (-20.5, -81.5)
+Y_BIAS = -52.9
 X_BIAS = (-18.0, -15.42)    # halves of xmncb and xmb3
 
 # CMFB
-XRCM_Y = -64.4
-CC = (-10.0, -64.5)
-CS = (-19.135, -64.5)
-Y_LINES = {"vbn": -68.8, "cmc": -69.4, "outp": -70.0, "ph2b": -70.6, "ph1b": -71.2}
+XRCM_Y = -106.9
+CC = (-10.0, -107.0)
+CS = (-19.135, -107.0)
+Y_LINES = {"vbn": -111.3, "cmc": -111.9, "outp": -112.5, "ph2b": -113.1, "ph1b": -113.7}
 X_SWITCH = (-24.0, -22.0, -20.0, -18.0)
-Y_SWITCH = (-71.855, -73.6)  # PMOS row with its gate bar on the ph1b line, NMOS row
+Y_SWITCH = (-114.355, -116.1)  # PMOS row with its gate bar on the ph1b line, NMOS row
 X_SAP, X_SBP = -20.9, -18.9
 
 # RING
 RING_X = 27.8
-RING_Y = (5.8, -76.0)
+RING_Y = (10.05, -118.5)
 
 
 def snap(value):
@@ -215,14 +216,21 @@ class Drawing:
         width = self.shapes[kind]["diff"].width()
         return [self.unit(kind, start - width / 2 - index * (width + GAP), y) for index in range(count)]
 
-    def pairs(self, name, kind, y, count, outer, middle):
-        """count units leftward from the centre gap, P and N in turn. The outer stripes go to outer and the
-        middle one to middle, each a net or a (P, N) pair of nets."""
+    def pairs(self, name, kind, y, count, source, drain):
+        """count units leftward from the centre gap, P and N in turn, each net given alone or as a (P, N)
+        pair of nets."""
         units = self.row(kind, y, -1.0, count)
         for index, unit in enumerate(units):
-            for stripe, nets in ((0, outer), (1, middle), (2, outer)):
-                self.tap(name, nets if isinstance(nets, str) else nets[index % 2], unit, stripe)
+            nets = [net if isinstance(net, str) else net[index % 2] for net in (source, drain)]
+            self.finger(name, unit, *nets)
         return units
+
+    def finger(self, name, unit, source, drain):
+        """Taps a one-finger unit of the left half, source on the left. Mirroring every other unit would
+        give all units of one device of a P/N pair one direction of current and all of its partner's the
+        other, so the units keep one direction here and the mirror image gives each device both."""
+        self.tap(name, source, unit, 0)
+        self.tap(name, drain, unit, 1)
 
     def beside(self, unit, kind):
         """x of a unit of kind placed left of unit, GAP apart."""
@@ -268,10 +276,13 @@ class Drawing:
 
     # GATES
     def bar(self, unit, pads, centre=False):
-        """met1 over gate pads, grown away from the unit to 0.26 um so that a via can land on it."""
+        """met1 over gate pads, grown away from the unit to 0.26 um so that a via can land on it, and to
+        0.36 um along the pads where one short pad would miss the met1 area rule (m1.6)."""
         outward = pads[0].center().y > unit.diff.center().y
         y1 = pads[0].bottom if outward else pads[0].top - 0.26
-        self.box(MET1, pads[0].left, y1, pads[-1].right, y1 + 0.26, centre)
+        left, right = pads[0].left, pads[-1].right
+        grow = max(0, 0.36 - (right - left)) / 2
+        self.box(MET1, left - grow, y1, right + grow, y1 + 0.26, centre)
         return y1 + 0.13
 
     # TAPS
@@ -287,6 +298,17 @@ class Drawing:
             for index in range(count + 1):
                 self.square(layer, first + index * pitch, y, 0.17, centre)
 
+    def column(self, kind, x, y1, y2):
+        """A tap strip along y, drawn on both halves."""
+        self.box(TAP, x - 0.145, y1, x + 0.145, y2, True)
+        self.box(NSDM if kind == "n" else PSDM, x - 0.27, y1, x + 0.27, y2, True)
+        for layer in (LI, MET1):
+            self.box(layer, x - 0.145, y1, x + 0.145, y2, True)
+        for pitch, layer in ((0.34, LICON), (0.36, MCON)):
+            count = int((y2 - y1 - 1.0) / pitch)
+            for index in range(count + 1):
+                self.square(layer, x, y1 + 0.5 + index * pitch, 0.17, True)
+
     def stack(self, x, y, centre=False):
         """met1 to met3."""
         self.via1(x, y, centre)
@@ -298,33 +320,36 @@ def pmos_rows(d):
     # Ten tail units about the ib diode, then one half each of xmb1 and xmb2.
     d.track("a", "vdd", Y_A - 0.6)
     d.track("a", "tail", Y_A + 0.6)
-    d.track("a", "vcn", Y_A + 1.8)
+    d.track("a", "vcn", Y_A - 3.0)
     d.track("a", "pr", Y_A - 1.8)
     diode = d.unit("source", 0, Y_A, centre=True)
-    d.tap("a", "vdd", diode, 0)
+    # The diode is drawn once on the centre line, so its source via must not be mirrored onto its drain.
+    source = diode.stripes[0].center().x
+    d.via1(source, d.tracks[("a", "vdd")][0], centre=True)
+    d.reach("a", "vdd", source)
     tail = d.row("source", Y_A, diode.diff.left - GAP, 5)
     for unit in tail:
-        d.tap("a", "vdd", unit, 0)
-        d.tap("a", "tail", unit, 1)
-        d.tap("a", "vdd", unit, 2)
+        d.finger("a", unit, "vdd", "tail")
     for net in ("vcn", "pr"):
         d.reach("a", net, 0)
-    vcn = d.unit("source_half", d.beside(tail[-1], "source_half"), Y_A)
+    # The halves are 6 um tall and sit at the bottom of the row, on the ib bar.
+    half_y = Y_A - 3.0
+    vcn = d.unit("source_half", d.beside(tail[-1], "source_half"), half_y)
     d.tap("a", "vcn", vcn, 0)
     d.tap("a", "vdd", vcn, 1)
-    pr = d.unit("source_half", d.beside(vcn, "source_half"), Y_A)
+    pr = d.unit("source_half", d.beside(vcn, "source_half"), half_y)
     d.tap("a", "pr", pr, 0)
     d.tap("a", "vdd", pr, 1)
 
     # ROW B
     # xmtp and xmtn alternate from the centre, and the booster tail is raised to share the ib bar.
-    d.track("b", "vdd", Y_B + 0.6)
-    d.track("b", "bsp", Y_B + 1.8)
+    d.track("b", "vdd", Y_B + 3.6)
+    d.track("b", "bsp", Y_B + 4.8)
     d.track("b", "pp", Y_B - 1.2)
     d.track("b", "pn", Y_B - 1.8)
     sources = d.pairs("b", "source", Y_B, 5, "vdd", ("pp", "pn"))
     d.crossover("b", "pp", "pn")
-    booster = d.unit("booster_tail", d.beside(sources[-1], "booster_tail"), Y_B + 1.5)
+    booster = d.unit("booster_tail", d.beside(sources[-1], "booster_tail"), Y_B + 4.5)
     d.tap("b", "bsp", booster, 0)
     d.tap("b", "vdd", booster, 1)
 
@@ -332,7 +357,8 @@ def pmos_rows(d):
     # Joins the gates of rows A and B and the drain of the diode between them.
     left, top = pr.diff.left, diode.bottom[0].top
     d.box(MET1, left, sources[0].top[0].bottom, -left, top, centre=True)
-    d.box(MET1, -0.115, top, 0.115, diode.stripes[1].bottom + 0.1, centre=True)
+    drain = diode.stripes[1]
+    d.box(MET1, drain.left, top, drain.right, drain.bottom + 0.1, centre=True)
 
     # ROW C
     # PMOS cascodes about the centre, then halves of xmcpr and xmpcb, all three kinds aligned at the top.
@@ -340,17 +366,17 @@ def pmos_rows(d):
     d.track("c", "outn", Y_C - 0.6)
     d.track("c", "pp", Y_C - 2.4)
     d.track("c", "pn", Y_C - 3.0)
-    d.track("c", "vbn", Y_C + 1.2)
-    d.track("c", "pr", Y_C + 2.4)
-    d.track("c", "vdd", Y_C + 3.375)
+    d.track("c", "vbn", Y_C + 4.95)
+    d.track("c", "pr", Y_C + 6.15)
+    d.track("c", "vdd", Y_C + 7.125)
     cascodes = d.pairs("c", "pcascode", Y_C, 2, ("pp", "pn"), ("outp", "outn"))
     # Each pair takes met1 on one side in one row and on the other side in the next, so that both extract alike.
     d.crossover("c", "pn", "pp")
     d.crossover("c", "outp", "outn")
-    reference = d.unit("ref_pcascode", d.beside(cascodes[-1], "ref_pcascode"), Y_C + 2.25)
+    reference = d.unit("ref_pcascode", d.beside(cascodes[-1], "ref_pcascode"), Y_C + 6.0)
     d.tap("c", "vbn", reference, 0)
     d.tap("c", "pr", reference, 1)
-    bias = d.unit("pcascode_bias", d.beside(reference, "pcascode_bias"), Y_C + 3.375)
+    bias = d.unit("pcascode_bias", d.beside(reference, "pcascode_bias"), Y_C + 7.125)
     d.tap("c", "vdd", bias, 0)
     drain, pad = bias.stripes[1], bias.top[0]
     d.box(MET1, pad.right - 0.1, drain.top, drain.right, pad.top)
@@ -359,16 +385,17 @@ def pmos_rows(d):
     d.box(MET1, pad.left, vcp_y - TRACK / 2, -pad.left, vcp_y + TRACK / 2, centre=True)
 
     # WELL, TAPS AND SUPPLY
-    top_tap, bottom_tap = Y_A + 4.4, Y_C - 4.8
+    # A strip between rows B and C keeps row B within 15 um of a well tap (LU.3).
+    top_tap, middle_tap, bottom_tap = Y_A + 7.4, Y_B - 7.35, Y_C - 8.55
     d.box(NWELL, X_SPINE - 0.6, bottom_tap - 0.6, -X_SPINE + 0.6, top_tap + 0.6, centre=True)
-    for y in (top_tap, bottom_tap):
+    for y in (top_tap, middle_tap, bottom_tap):
         d.strip("n", X_SPINE - 0.3, -X_SPINE + 0.3, y)
         d.stack(X_SPINE, y)
     d.vertical(X_SPINE, bottom_tap - 0.2, top_tap + 0.2)
     for name in "abc":
         d.reach(name, "vdd", X_SPINE)
         d.via2(X_SPINE, d.tracks[(name, "vdd")][0])
-    return {"vcp_bar": vcp_y}
+    return {"vcp_bar": vcp_y, "vcp_end": pad.left}
 
 
 def quad(d):
@@ -387,21 +414,21 @@ def quad(d):
             inner = unit.bottom if sign > 0 else unit.top
             for pads in (outer, inner):
                 d.bar(unit, pads, centre=True)
-            tail_y = y
-            for stripe in (0, 2):
-                d.via1(unit.stripes[stripe].center().x, tail_y, centre=True)
+            # Sources on the outer side of each half, so that the half turn maps source stripes onto sources.
+            source, drain_stripe = unit.stripes if x < 0 else unit.stripes[::-1]
+            d.via1(source.center().x, y, centre=True)
             if letter == "D":
-                # Dummies: gate, drain and sources on tail, so LVS drops them as shorted.
+                # Dummies: gate, drain and source on tail, so LVS drops them as shorted.
                 pad_y = outer[0].center().y
-                d.box(MET1, unit.stripes[0].left, pad_y - TRACK / 2, unit.stripes[2].right, pad_y + TRACK / 2, centre=True)
+                d.box(MET1, unit.stripes[0].left, pad_y - TRACK / 2, unit.stripes[-1].right, pad_y + TRACK / 2, centre=True)
                 for stripe in unit.stripes:
                     edge = stripe.top if sign > 0 else stripe.bottom
                     d.box(MET1, stripe.left, edge - sign * 0.1, stripe.right, pad_y, centre=True)
-                d.via1(unit.stripes[1].center().x, tail_y, centre=True)
+                d.via1(drain_stripe.center().x, y, centre=True)
                 continue
             near = (letter == "A") == (row == 0)
-            drains[drain].append((x, y + sign * (0.6 if near else 1.2)))
-            d.via1(x, drains[drain][-1][1], centre=True)
+            drains[drain].append((drain_stripe.center().x, y + sign * (0.6 if near else 1.2)))
+            d.via1(*drains[drain][-1], centre=True)
             # Gate lines outside each row, the nearer one for the row's outer units.
             pad_y = outer[0].center().y
             line = pad_y + sign * (0.6 if near else 1.2)
@@ -410,7 +437,8 @@ def quad(d):
             d.via1(x, line, centre=True)
 
         # TAIL TRACK
-        d.box(MET2, -5.175 - 0.84, y - TRACK / 2, 5.175 + 0.84, y + TRACK / 2, centre=True)
+        end = 2.5 * QUAD_PITCH + 0.6
+        d.box(MET2, -end, y - TRACK / 2, end, y + TRACK / 2, centre=True)
 
     # DRAINS AND GATES TO THEIR VERTICALS
     for net, points, x_end in (("fp", drains["fp"], -X_FOLD), ("fn", drains["fn"], X_FOLD),
@@ -424,10 +452,14 @@ def quad(d):
     d.vertical(X_INPUT, lines[1] - 0.2, lines[-1] + 0.2, centre=True)
 
     # WELL ON TAIL
+    # Columns at the sides close the taps into a ring, because the middle of the pair lies over 15 um from
+    # the strips above and below it (LU.3).
     strips = (lines[-1] + 0.63, lines[0] - 0.63)
     for y in strips:
         d.strip("n", -6.2, 6.2, y)
         d.stack(-X_TAIL, y)
+    for x in (-5.4, 5.4):
+        d.column("n", x, strips[1], strips[0])
     d.box(NWELL, -6.8, strips[1] - 0.6, 6.8, strips[0] + 0.6, centre=True)
     d.vertical(-X_TAIL, strips[1] - 0.2, Y_A + 0.8)
     for y in Y_D:
@@ -443,10 +475,10 @@ def nmos_rows(d):
     d.track("f", "outn", Y_F + 1.8)
     d.track("f", "fp", Y_F - 1.2)
     d.track("f", "fn", Y_F - 1.8)
-    d.track("f", "fr", Y_F + 0.6)
-    d.track("f", "vbn", Y_F)
-    d.track("f", "gp", Y_F + 3.375)
-    d.track("f", "gn", Y_F + 3.975)
+    d.track("f", "vbn", Y_F + 2.5)
+    d.track("f", "fr", Y_F + 3.1)
+    d.track("f", "gp", Y_F + 5.875)
+    d.track("f", "gn", Y_F + 6.475)
     cascodes = d.pairs("f", "ncascode", Y_F, 4, ("fp", "fn"), ("outp", "outn"))
     for index, unit in enumerate(cascodes):
         gate = "gn" if index % 2 else "gp"
@@ -457,7 +489,7 @@ def nmos_rows(d):
         d.reach("f", gate, unit.x)
     for first, second in (("outn", "outp"), ("fp", "fn"), ("gn", "gp")):
         d.crossover("f", first, second)
-    reference = d.unit("ref_ncascode", d.beside(cascodes[-1], "ref_ncascode"), Y_F + 0.5)
+    reference = d.unit("ref_ncascode", d.beside(cascodes[-1], "ref_ncascode"), Y_F + 3.0)
     d.tap("f", "vbn", reference, 0)
     d.tap("f", "fr", reference, 1)
     for net in ("fr", "vbn"):
@@ -471,13 +503,13 @@ def nmos_rows(d):
     # Sinks about the centre on one gate bar below the row, then a half of xmsr raised to the top.
     d.track("g", "fp", Y_G - 1.2)
     d.track("g", "fn", Y_G - 1.8)
-    d.track("g", "vss", Y_G + 0.6)
-    d.track("g", "fr", Y_G + 1.8)
+    d.track("g", "vss", Y_G + 3.6)
+    d.track("g", "fr", Y_G + 4.8)
     sinks = d.pairs("g", "sink", Y_G, 5, "vss", ("fp", "fn"))
     d.crossover("g", "fn", "fp")
     pad = sinks[-1].bottom[0]
     d.box(MET1, pad.left, pad.top - 0.26, -pad.left, pad.top, centre=True)
-    reference = d.unit("ref_sink", d.beside(sinks[-1], "ref_sink"), Y_G + 1.625)
+    reference = d.unit("ref_sink", d.beside(sinks[-1], "ref_sink"), Y_G + 4.625)
     d.tap("g", "fr", reference, 0)
     d.tap("g", "vss", reference, 1)
     for net in ("fr", "vss"):
@@ -552,6 +584,10 @@ def boosters(d):
     d.via1(x, XRGP[1] + 2.2)
     ground = (diode.stripes[1], load.stripes[0])
     d.box(MET1, ground[0].left, ground[0].bottom - 0.3, ground[1].right, ground[0].bottom + 0.1)
+    # The loads lie over 15 um from the ring, so a substrate strip under them takes their ground (LU.2).
+    substrate_y = ground[0].bottom - 1.0
+    d.strip("p", diode.diff.left, load.diff.right, substrate_y, centre=False)
+    d.box(MET1, ground[0].left, substrate_y, ground[1].right, ground[0].bottom - 0.3)
     middle = (ground[0].center().x + ground[1].center().x) / 2
     d.via1(middle, ground[0].bottom - 0.15)
     d.box(MET2, -RING_X, ground[0].bottom - 0.15 - TRACK / 2, middle + 0.2, ground[0].bottom - 0.15 + TRACK / 2)
@@ -594,7 +630,7 @@ def cmfb(d):
     resistor(d, 0, XRCM_Y, centre=True)
     # Fingers, not one sheet, so the gate bar does not join a met1 area that takes wide spacing (m1.3ab).
     for x in (-4.0, -1.5, 1.5, 4.0):
-        d.box(MET1, x - 0.5, XRCM_Y + 2.4, x + 0.5, Y_G - 3.3, centre=True)
+        d.box(MET1, x - 0.5, XRCM_Y + 2.4, x + 0.5, Y_G - 6.3, centre=True)
 
     # CAPACITORS
     d.unit("cc", *CC, flip=True)
@@ -617,13 +653,13 @@ def cmfb(d):
         for upper, lower in zip(p.stripes, n.stripes):
             d.box(MET1, upper.left, lower.top - 0.1, upper.right, upper.bottom + 0.1)
         columns.append((p, n))
-    sap_y, sbp_y, out_y, vcm_y = -72.9, -72.3, -71.7, -73.5
+    sap_y, sbp_y, out_y, vcm_y = -115.4, -114.8, -114.2, -116.0
     for index, (p, n) in enumerate(columns):
         first = index % 2 == 0
         d.via1(p.stripes[0].center().x, sap_y if first else sbp_y)
     d.box(MET2, columns[0][0].stripes[0].center().x - 0.2, sap_y - TRACK / 2, columns[2][0].stripes[0].center().x + 0.2, sap_y + TRACK / 2)
     d.box(MET2, columns[1][0].stripes[0].center().x - 0.2, sbp_y - TRACK / 2, columns[3][0].stripes[0].center().x + 0.2, sbp_y + TRACK / 2)
-    ends = [("vcm", vcm_y, -75.185), ("vbn", out_y, lines["vbn"]), ("outp", out_y, lines["outp"]), ("cmc", out_y, lines["cmc"])]
+    ends = [("vcm", vcm_y, -117.685), ("vbn", out_y, lines["vbn"]), ("outp", out_y, lines["outp"]), ("cmc", out_y, lines["cmc"])]
     for (p, n), (net, start, end) in zip(columns, ends):
         x = p.stripes[1].center().x
         d.stack(x, start)
@@ -657,7 +693,7 @@ def cmfb(d):
 
     # SWITCH WELL
     well = d.shapes["switch_p"]["cell"].dbbox()
-    d.box(NWELL, X_SPINE - 0.4, Y_SWITCH[0] + well.bottom, X_SWITCH[-1] + 1.0, -71.0)
+    d.box(NWELL, X_SPINE - 0.4, Y_SWITCH[0] + well.bottom, X_SWITCH[-1] + 1.0, Y_SWITCH[0] + 0.855)
     d.strip("n", X_SPINE - 0.15, X_SPINE + 1.4, Y_SWITCH[0], centre=False)
     d.stack(X_SPINE, Y_SWITCH[0])
     return lines
@@ -669,21 +705,16 @@ def ring(d):
     d.strip("p", -RING_X - 0.145, RING_X + 0.145, top)
     d.strip("p", -RING_X - 0.145, RING_X + 0.145, bottom)
     for sign in (1, -1):
-        x = sign * RING_X
-        d.box(TAP, x - 0.145, bottom, x + 0.145, top, centre=True)
-        d.box(PSDM, x - 0.27, bottom, x + 0.27, top, centre=True)
-        for layer in (LI, MET1):
-            d.box(layer, x - 0.145, bottom, x + 0.145, top, centre=True)
-        for pitch, layer in ((0.34, LICON), (0.36, MCON)):
-            count = int((top - bottom - 1.0) / pitch)
-            for index in range(count + 1):
-                d.square(layer, x, bottom + 0.5 + index * pitch, 0.17, centre=True)
-    d.strip("p", -RING_X, RING_X, Y_F + 4.7)
+        d.column("p", sign * RING_X, bottom, top)
+    d.strip("p", -RING_X, RING_X, Y_F + 7.2)
     # Between the NMOS rows, so that the sinks lie within 15 um of a substrate tap (LU.2).
-    d.strip("p", GATE_CAP[0] + 4.6, -GATE_CAP[0] - 4.6, Y_G + 4.1)
+    d.strip("p", GATE_CAP[0] + 4.6, -GATE_CAP[0] - 4.6, Y_F - 6.0)
 
 
 def verticals(d, places):
+    def at(name, net):
+        return d.tracks[(name, net)][0]
+
     def riser(x, y1, y2, vias=(), tracks=()):
         d.vertical(x, min(y1, y2) - 0.2, max(y1, y2) + 0.2)
         for y in vias:
@@ -692,26 +723,26 @@ def verticals(d, places):
             d.reach(name, net, x)
             d.via2(x, d.tracks[(name, net)][0])
 
-    riser(X_PP, Y_B - 1.2, Y_C - 2.4, tracks=[("b", "pp"), ("c", "pp")])
-    riser(X_OUT, Y_C, Y_LINES["outp"], tracks=[("c", "outp"), ("f", "outp")])
-    riser(X_PR, Y_A - 1.8, Y_C + 2.4, tracks=[("a", "pr"), ("c", "pr")])
-    riser(X_PR, Y_C + 1.2, Y_F, tracks=[("c", "vbn"), ("f", "vbn")])
-    riser(X_FR, places["booster_bar"], Y_G + 1.8, tracks=[("f", "fr"), ("g", "fr")])
-    riser(X_BSP, Y_B + 1.8, places["bsp_tap"], tracks=[("b", "bsp")])
-    riser(-X_FOLD, places["booster_bar"], Y_G - 1.2, tracks=[("f", "fp"), ("g", "fp")])
-    riser(X_VBN, Y_F, Y_LINES["vbn"], vias=[Y_LINES["vbn"]], tracks=[("f", "vbn")])
+    riser(X_PP, at("b", "pp"), at("c", "pp"), tracks=[("b", "pp"), ("c", "pp")])
+    riser(X_OUT, at("c", "outp"), Y_LINES["outp"], tracks=[("c", "outp"), ("f", "outp")])
+    riser(X_PR, at("a", "pr"), at("c", "pr"), tracks=[("a", "pr"), ("c", "pr")])
+    riser(X_PR, at("c", "vbn"), at("f", "vbn"), tracks=[("c", "vbn"), ("f", "vbn")])
+    riser(X_FR, places["booster_bar"], at("g", "fr"), tracks=[("f", "fr"), ("g", "fr")])
+    riser(X_BSP, at("b", "bsp"), places["bsp_tap"], tracks=[("b", "bsp")])
+    riser(-X_FOLD, places["booster_bar"], at("g", "fp"), tracks=[("f", "fp"), ("g", "fp")])
+    riser(X_VBN, at("f", "vbn"), Y_LINES["vbn"], vias=[Y_LINES["vbn"]], tracks=[("f", "vbn")])
 
     # vcn and vcp from the PMOS rows to the cascode bias
     x = places["vcn_x"]
-    riser(x, Y_A + 1.8, places["xmcr_gate"], tracks=[("a", "vcn")])
+    riser(x, at("a", "vcn"), places["xmcr_gate"], tracks=[("a", "vcn")])
     d.via2(x, places["xmcr_gate"])
     x, y = places["vcp_x"], places["vcp_bar"]
     riser(x, y, places["bias"])
     d.stack(x, y)
-    d.box(MET1, x - 0.3, y - TRACK / 2, -12.0, y + TRACK / 2)
+    d.box(MET1, x - 0.3, y - TRACK / 2, places["vcp_end"] + 0.3, y + TRACK / 2)
 
     # SUPPLY
-    d.vertical(X_SPINE, Y_SWITCH[0] - 0.2, Y_C - 4.6)
+    d.vertical(X_SPINE, Y_SWITCH[0] - 0.2, Y_C - 8.35)
 
 
 def labels(d, lines):
@@ -722,7 +753,7 @@ def labels(d, lines):
     d.label(MET3, "outp", X_OUT, Y_D[0], mirrored="outn")
     for net in ("vcm", "ph1", "ph1b", "ph2", "ph2b"):
         d.label(MET2, net, -25.0, lines[net])
-    d.label(MET1, "ib", 0, Y_A - 3.8)
+    d.label(MET1, "ib", 0, Y_A - 6.8)
 
     # INNER NETS
     d.label(MET3, "tail", -X_TAIL, Y_B, mirrored="tail")
@@ -732,9 +763,9 @@ def labels(d, lines):
     d.label(MET3, "fr", X_FR, Y_F + 0.6, mirrored="fr")
     d.label(MET2, "vbn", 0, lines["vbn"])
     d.label(MET3, "vcn", X_BIAS[0] - 0.895, Y_B, mirrored="vcn")
-    d.label(MET3, "vcp", X_BIAS[1] + 0.895, Y_Q, mirrored="vcp")
+    d.label(MET3, "vcp", X_BIAS[1] + 0.895, Y_BOOST, mirrored="vcp")
     d.label(MET2, "cmc", 0, lines["cmc"])
-    d.label(MET1, "cmg", 0, Y_G - 3.29)
+    d.label(MET1, "cmg", 0, Y_G - 6.29)
     d.label(MET3, "pp", X_PP, Y_B - 4.0, mirrored="pn")
 
 
