@@ -10,8 +10,9 @@
 .include ../cells/rt_array.spice
 
 * With the d_cosim bridges present ngspice lowers trtol to xtrtol, 1 by default, for the whole circuit. Both are
-* set to 10, which halves the run and agrees with a reltol 1e-5 run of the same netlist.
-.options reltol=1e-4 trtol=10 xtrtol=10
+* set to 10, which halves the run and agrees with a reltol 1e-5 run of the same netlist. KLU factors the
+* extracted netlist faster than Sparse 1.3, with the same figures.
+.options reltol=1e-4 trtol=10 xtrtol=10 klu
 .param vdd=1.8
 .param lp=0
 .param vicm_offset=0

@@ -870,3 +870,26 @@ Loop bench cost
 - A loop run whose output common mode leaves the 10 mV window now stops there. The fault cmfb_point_offset
   ended in 141 s at tt instead of running the whole bench (``signoff sim ... loop --corner tt`` on a copy
   with its patch).
+
+Filter run solver
+-----------------
+
+One tt fast-mode filter deck (the run.sp of the CI run of d3ea5e8, extracted rt_array, rt_ota and rt_sampler)
+was run directly in ngspice three times, beside other runs and with ngspice's default threading: as it was,
+with ``option klu``, and with Sparse 1.3 at reltol 1e-5. KLU took 8% less analysis time, and its figures lie
+within the spread that the tighter tolerance shows. The filter bench now sets ``klu``.
+
+========================  ==============  ==============  ==============
+figure                    Sparse 1e-4     KLU 1e-4        Sparse 1e-5
+========================  ==============  ==============  ==============
+analysis time (s)         679             625             1441
+accepted timepoints       81,865          81,860          184,788
+gain at fs/20 (dB)        -0.4975         -0.4975         -0.4974
+THD at fs/20 (dBc)        -92.09          -92.19          -91.74
+fs/3 attenuation (dB)     71.85           71.87           71.84
+fir_error (dB)            -62.66          -62.67          -62.46
+power (mW)                0.9679          0.9679          0.9678
+========================  ==============  ==============  ==============
+
+The same deck with rt_ota's parallel fingers merged into one device each took 464 s, so about a third of
+the run is the drawn amplifier's finger count.
