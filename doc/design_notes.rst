@@ -672,6 +672,29 @@ inp, inn (total)                13.748    13.670
 gp to vss, gn to vss            10.309    10.402
 ==============================  ========  ========
 
+We ran the filter and loop benches once at tt on both drawings, the two runs of each bench side by side on the
+same machine (``signoff sim signoff/rotatingtap.toml BENCH --corner tt --samples 0 --at lp=0 --at vdd=1.8
+--at temp=27``, with rt_array, rt_ota and rt_sampler extracted and the other blocks as schematics). The
+results are in the table below.
+
+==============================================  ==============  ==============
+Run at tt                                       one finger      two fingers
+==============================================  ==============  ==============
+filter, ngspice analysis time, s                804.5           1004.8
+filter, gain at fs/20, dB                       -0.4972         -0.4975
+filter, THD at fs/20, dBc                       -92.77          -92.10
+filter, attenuation at fs/3, dB                 72.13           71.84
+filter, fir_error, dB                           -62.30          -62.66
+loop, wall time, s                              609             737
+loop, buffer phase margin, deg                  79.63           80.12
+loop, buffer common-mode phase margin, deg      70.35           71.12
+loop, integrator phase margin, deg              85.65           85.90
+loop, ota_gain and ota_gain_peak, dB            72.69, 72.01    72.19, 71.57
+loop, tail room, mV                             648.0           648.7
+==============================================  ==============  ==============
+
+Both filter runs took 116.9k timepoints, so the time is saved in every timepoint.
+
 Faults met on the way, each fixed in the script:
 
 - KLayout m3.2 at every crossover: the met3 jog was narrower than its via pads and left a 0.15 um notch. The
