@@ -768,8 +768,10 @@ and from ``signoff sim signoff/rotatingtap.toml loop --corner tt`` on the schema
   alike, so LVS still passes. A 5 um diode was tried first in the drawing, and broke the bias routes, which
   the script places from the unit's height. The fault is planted in rt_ota's own configuration, where a
   zero-output gain row on the block bench (``gain``, at least 66 dB) catches it. ``signoff run
-  signoff/rt_ota.toml`` on a copy with the patch read 64.95, 65.40 and 62.34 dB at tt, ss and ff, against
-  72.17, 70.86 and 70.60 dB without it. A loop bench rerun at three corners was the costliest fault in CI.
+  signoff/rt_ota.toml`` on a copy with the patch read 64.95, 65.40 and 62.34 dB at tt, ss and ff on the
+  two-finger drawing, against 72.17, 70.86 and 70.60 dB without it, and 65.48, 66.03 and 62.77 dB on the
+  one-finger drawing, where ss no longer fails. A loop bench rerun at three corners was the costliest fault
+  in CI.
 
 Loop bench operating point
 --------------------------
