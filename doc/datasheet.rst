@@ -15,7 +15,7 @@ Each figure says where it comes from:
 - model: rt_filter_model, the real-number SystemVerilog model in Icarus, with the block figures of a corner.
 
 Unless a table names another run, its figures are from ``bash .ci/run`` in a fresh clone of commit
-d3ea5e8 beside the shared folder, with an empty HOME.
+e0b9acc beside the shared folder, with an empty HOME.
 
 Operation
 ---------
@@ -111,94 +111,94 @@ Electrical characteristics
      - tt, 8 mismatch samples
    * - gain at fs/20
      - dB
-     - -0.498
+     - -0.497
      - -0.485
-     - -0.506
+     - -0.505
      - -0.506
      - -0.500
-     - -0.510
+     - -0.509
      - -0.511
-     - -0.500 to -0.495
+     - -0.501 to -0.494
    * - attenuation at fs/3
      - dB
-     - 71.8
-     - 66.5
-     - 77.7
-     - 77.3
-     - 69.1
-     - 84.3
-     - 75.0
-     - 66.5 to 76.7
+     - 72.1
+     - 66.8
+     - 77.9
+     - 78.4
+     - 70.0
+     - 85.2
+     - 75.3
+     - 66.2 to 81.8
    * - THD at fs/20, 0.8 Vppd
      - dBc
-     - -92.1
-     - -81.2
-     - -108.1
-     - -95.4
-     - -80.6
-     - -110.6
-     - -79.7
-     - -90.8 to -77.1
+     - -92.7
+     - -81.5
+     - -107.6
+     - -94.8
+     - -81.7
+     - -115.1
+     - -79.3
+     - -91.0 to -76.9
    * - error against the ideal response
      - dB
-     - -62.7
-     - -53.2
-     - -68.1
-     - -68.4
-     - -66.0
-     - -62.4
-     - -60.5
-     - -65.9 to -59.4
+     - -62.3
+     - -53.3
+     - -69.3
+     - -70.5
+     - -66.2
+     - -64.1
+     - -61.1
+     - -68.2 to -59.5
    * - supply power
      - mW
-     - 0.968
-     - 0.584
-     - 1.573
-     - 0.298
-     - 0.180
-     - 0.492
-     - 1.207
-     - 0.918 to 1.021
+     - 0.971
+     - 0.587
+     - 1.576
+     - 0.300
+     - 0.181
+     - 0.495
+     - 1.209
+     - 0.933 to 1.045
    * - output offset, untrimmed
      - mV
-     - 0.0095
-     - 0.0076
+     - 0.0098
+     - 0.0086
      - 0.0111
+     - 0.0086
      - 0.0070
-     - 0.0062
-     - 0.0072
-     - 0.0109
-     - -26.1679 to 20.1151
+     - 0.0082
+     - 0.0112
+     - -17.8406 to 16.7021
    * - fs/3 input folded to DC
      - dBc
-     - -91.7
-     - -78.4
-     - -103.8
-     - -99.2
-     - -83.4
-     - -141.2
-     - -89.5
-     - -101.0 to -88.9
+     - -92.0
+     - -78.5
+     - -104.3
+     - -101.0
+     - -84.3
+     - -121.1
+     - -88.8
+     - -105.0 to -87.6
    * - fs/3 input folded to fs/6
      - dBc
-     - -100.5
-     - -95.8
-     - -103.2
-     - -118.5
+     - -101.3
+     - -96.7
      - -103.8
-     - -112.5
-     - -99.2
-     - -98.2 to -77.6
+     - -104.7
+     - -100.8
+     - -116.4
+     - -99.7
+     - -96.4 to -77.6
    * - buffer output in slot 5 phi1
      - mV
-     - 0.0136
-     - 3.6638
-     - 0.0090
-     - 0.0156
-     - 2.2505
+     - 0.0135
+     - 3.5084
+     - 0.0088
+     - 0.0161
+     - 2.1087
      - 0.0039
-     - 0.0294
-     - 0.1362 to 0.5952
+     - 0.0293
+     - 0.0196 to 1.0501
 
 Corners: tt is 1.8 V, 27 C; ss is 1.62 V, -40 C with high resistors and capacitors; ff is 1.98 V, 105 C
 with low resistors and capacitors. Fast mode runs at fs = 1 MS/s, low-power mode (lp) at 250 kS/s. The
@@ -221,45 +221,45 @@ input. The eight mismatch samples give:
      - fs/3 folded to fs/6 (dBc)
      - attenuation at fs/3 (dB)
    * - 1
-     - 5.36
-     - -92.8
-     - -98.2
-     - 66.5
+     - 8.73
+     - -96.1
+     - -96.4
+     - 72.8
    * - 2
-     - 20.12
-     - -97.2
-     - -81.8
-     - 68.1
+     - 16.70
+     - -95.2
+     - -82.0
+     - 66.2
    * - 3
-     - -4.35
-     - -92.3
-     - -81.2
-     - 69.7
-   * - 4
-     - 6.71
-     - -101.0
-     - -77.6
-     - 75.1
-   * - 5
-     - -4.02
-     - -90.1
-     - -91.9
-     - 69.9
-   * - 6
-     - 4.30
-     - -89.3
-     - -79.2
-     - 68.6
-   * - 7
-     - -26.17
+     - -4.15
      - -92.2
-     - -79.9
-     - 76.7
+     - -80.9
+     - 74.7
+   * - 4
+     - 10.16
+     - -105.0
+     - -77.6
+     - 78.7
+   * - 5
+     - -8.69
+     - -91.5
+     - -92.3
+     - 79.7
+   * - 6
+     - -13.79
+     - -90.8
+     - -79.1
+     - 68.4
+   * - 7
+     - -17.84
+     - -91.0
+     - -79.6
+     - 81.8
    * - 8
-     - -8.67
-     - -88.9
-     - -92.9
-     - 75.3
+     - 10.93
+     - -87.6
+     - -93.9
+     - 74.0
 
 The offsets are untrimmed differential output offsets of the fs/20 record. Eight fixed-seed samples show
 their spread, not a yield.
@@ -274,7 +274,7 @@ loop bench gives the open-loop gain at the amplifier's pins in every read (buffe
 (integrator), at zero output and at the 0.4 V differential peaks, each point biased by its own search of the
 CMFB control voltage.
 
-.. list-table:: Open-loop gain, extracted rt_ota
+.. list-table:: Open-loop gain and booster margin, extracted rt_ota, CI run
    :header-rows: 1
 
    * - figure
@@ -284,42 +284,45 @@ CMFB control voltage.
      - ff
      - ff, 105 C, 1.62 V
    * - least of reads and dumps, zero output
-     - loop bench, filter's cells, outside CI
-     - 72.2 dB
-     - not measured
-     - not measured
-     - 69.1 dB (tt process)
+     - loop bench, filter's cells
+     - 72.7 dB
+     - 71.5 dB
+     - 71.0 dB
+     - 67.6 dB
    * - least of reads and dumps, 0.4 V peaks
-     - loop bench, filter's cells, outside CI
-     - 71.6 dB
-     - not measured
-     - not measured
-     - 65.0 dB (tt process)
+     - loop bench, filter's cells
+     - 72.0 dB
+     - 71.2 dB
+     - 69.5 dB
+     - 61.9 dB
+   * - same, low-power mode, zero output and peaks
+     - loop bench, filter's cells
+     - 69.2 and 69.0 dB
+     - 66.3 and 66.2 dB
+     - 69.9 and 69.6 dB
+     - not run
    * - read configuration alone, zero output
      - ``signoff run signoff/rt_ota.toml``
-     - 72.2 dB
-     - 70.9 dB
-     - 70.6 dB
+     - 72.7 dB
+     - 71.5 dB
+     - 71.0 dB
      - not run
    * - read configuration alone, 0.4 V peaks
      - ``signoff run signoff/rt_ota.toml``
-     - 71.6 dB
-     - 70.5 dB
-     - 69.3 dB
+     - 72.0 dB
+     - 71.1 dB
+     - 69.5 dB
      - not run
-   * - booster loop phase margin, least
-     - loop bench, filter's cells, outside CI
-     - 87.9 deg
-     - not measured
-     - not measured
-     - 89.0 deg (tt process)
+   * - booster loop phase margin, least of both modes
+     - loop bench, filter's cells
+     - 86.9 deg
+     - 86.6 deg
+     - 87.2 deg
+     - 89.1 deg
 
-The loop bench figures are from ``signoff sim signoff/rotatingtap.toml loop --corner tt --samples 0 --at lp=0``
-on the tree of commit 287a017 (the search window then 0.1 mV), which also ran the crossing's supply and
-temperature on the tt process. The CI run of d3ea5e8 gave no loop figure, because every loop run went past
-signoff's time-out (README, Results). The rt_ota rows are from that CI run. At tt the same loop run gave
-80.1 and 71.1 degrees of buffer margin (differential and common mode), 85.9 and 85.6 degrees for the
-integrator, 649 mV of tail room and, at the crossing, 67.6 mV of NMOS cascode room at the negative peak.
+The gain rows hold fast mode, where the amplifiers carry their full current. In low-power mode the bias
+is a quarter, and the least gain is 66.2 dB at ss. At the crossing the NMOS cascodes keep 54.6 mV over
+Vdsat at the negative peak, and the gain at the peaks falls to 61.9 dB against the 64 dB stretch.
 
 Drawn blocks
 ------------
@@ -336,9 +339,10 @@ Drawn blocks
      - pass
      - DC weight 0.99987 to 0.99990 (0.999 to 1.001), and the centroid, notch, symmetry and mismatch rows
    * - rt_ota
-     - 4,623 um2
+     - 7,247 um2
      - pass
-     - open-loop gain at the peaks, at least 69.3 dB (60 dB)
+     - open-loop gain in the read configuration, at least 71.0 dB at zero output (66 dB) and 69.5 dB at the
+       peaks (60 dB)
    * - rt_sampler
      - 362 um2
      - pass
@@ -346,8 +350,8 @@ Drawn blocks
 
 .. image:: rt_ota_layout.png
 
-rt_ota (``make layout-plot``), its P and N halves mirror images about the vertical centre line, with the
-input quad at the centre and the MIM capacitors of the CMFB at the bottom.
+rt_ota (``make layout-plot``), drawn from units of one finger, its P and N halves mirror images about the
+vertical centre line, with the input quad at the centre and the MIM capacitors of the CMFB at the bottom.
 
 .. image:: rt_sampler_layout.png
 
@@ -361,37 +365,52 @@ rt_filter_model takes its amplifier gains, settling, capacitors and noise from b
 at each corner, and the bench compares its gain at fs/20 with a 14-frame transistor record of its own (8
 fitted outputs). The specification asks for agreement within 0.15 dB.
 
-.. list-table:: Model against transistors, fs/20, 0.8 Vppd, tt, outside CI
+.. list-table:: Model against transistors, fs/20, 0.8 Vppd, CI run
    :header-rows: 1
 
    * - figure
      - source
      - tt
+     - ss
+     - ff
    * - gain, model
      - model
      - -0.505 dB
+     - -0.508 dB
+     - -0.505 dB
    * - gain, transistors
      - extracted blocks
-     - -0.498 dB
+     - -0.497 dB
+     - -0.486 dB
+     - -0.505 dB
    * - difference
      - model and extracted blocks
      - 0.007 dB
+     - 0.022 dB
+     - 0.000 dB
    * - buffer open-loop gain, zero output and 0.4 V peak
      - extracted blocks
-     - 3837 and 3587
+     - 4050 and 3764
+     - 3538 and 3393
+     - 3382 and 2884
    * - integrator open-loop gain, zero output and 0.4 V peak
      - extracted blocks
-     - 4002 and 3733
+     - 4231 and 3923
+     - 3692 and 3537
+     - 3501 and 2971
    * - buffer and integrator crossover
      - extracted blocks
-     - 71.3 and 22.0 MHz
+     - 69.6 and 21.8 MHz
+     - 57.6 and 17.3 MHz
+     - 82.8 and 27.1 MHz
    * - integrator settling residual
      - extracted blocks
-     - 1.8e-05
+     - 1.9e-05
+     - 1.8e-04
+     - 1.3e-06
 
-These are from ``signoff sim signoff/rotatingtap.toml model --corner tt --samples 0 --at lp=0`` on the tree
-of commit 287a017. In the CI run of d3ea5e8 every model run went past the bench's time-out, so no corner has
-a CI figure.
+The gains here are means over the reads or the dumps, as the model takes them, where the loop bench's rows
+take the least.
 
 The full response and a long-record THD come from the model alone. ``make model-sweep`` on commit 547017a
 ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2 on the model.
@@ -408,7 +427,7 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
      - where
      - bench and run
    * - output noise to fs/2 (estimate)
-     - 289 uVrms
+     - 289.2 uVrms
      - tt
      - noise, CI run
    * - bias start-up from a 10 us ramp
@@ -416,21 +435,21 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
      - ss
      - startup, CI run
    * - buffer phase margin, differential and common mode
-     - 80.1 and 71.1 deg
-     - tt
-     - loop, outside CI
+     - 79.6 and 70.4 deg
+     - ss and tt, fast mode
+     - loop, CI run
    * - integrator phase margin, differential and common mode
-     - 85.9 and 85.6 deg
-     - tt
-     - loop, outside CI
+     - 85.0 and 80.3 deg
+     - ff lp and ss, fast mode
+     - loop, CI run
    * - input pair tail headroom
-     - 649 mV
-     - tt
-     - loop, outside CI
+     - 396 mV
+     - ss, fast mode
+     - loop, CI run
    * - NMOS cascode room at the negative output peak
-     - 67.6 mV
-     - tt process, 105 C, 1.62 V
-     - loop, outside CI
+     - 54.6 mV
+     - ff, 105 C, 1.62 V
+     - loop, CI run
    * - largest switch time constant
      - 1.19 ns
      - ss
@@ -440,7 +459,7 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
      - ff
      - phases, CI run
 
-.. list-table:: rt_array alone, extracted, ``signoff run signoff/rt_array.toml`` in the CI run of d3ea5e8
+.. list-table:: rt_array alone, extracted, ``signoff run signoff/rt_array.toml``, CI run
    :header-rows: 1
 
    * - figure

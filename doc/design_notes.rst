@@ -918,3 +918,8 @@ power (mW)                0.9679          0.9679          0.9678
 
 The same deck with rt_ota's parallel fingers merged into one device each took 464 s, so about a third of
 the run is the drawn amplifier's finger count.
+
+rt_ota is now drawn from one-finger units (rt_ota layout, above). The old deck with Sparse and the new one
+(one-finger rt_ota, KLU), run directly in ngspice at the same time on one thread each, took 690 s and 469 s
+of analysis. In the CI run of e0b9acc the fifteen filter runs took 560 to 770 s each with every core busy,
+where the CI run of d3ea5e8 took 1162 to 1478 s, and 2197 s at the hot crossing.

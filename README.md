@@ -26,50 +26,66 @@ enter the coefficients.
 
 ## Results
 
-rt_array, rt_ota and rt_sampler are drawn, and every filter, loop, noise, model and switch run simulates their
-extractions; the other analog blocks are schematics with junction areas and estimated wire loads, so signoff
-labels the filter rows "on the schematic". The model row compares rt_filter_model, the real-number model in
-Icarus with the block figures of each corner, against the transistors, and the flow rows come from the routed
-sequencer with its extracted parasitics.
+rt_array, rt_ota and rt_sampler are drawn, and every filter, loop, noise, model, phases and switch run
+simulates their extractions. The other analog blocks are schematics with junction areas and estimated wire
+loads, so signoff labels the filter rows "on the schematic". The model rows compare rt_filter_model, the
+real-number model in Icarus with the block figures of each corner, against the transistors, and the flow rows
+come from the routed sequencer with its extracted parasitics.
 
-The CI run of d3ea5e8 (`bash .ci/run` in a fresh clone beside the shared folder, with an empty HOME) did not
-end within this landing's session, and it cannot pass: every loop run and every model run went past signoff's
-time-out for a bench run (30 minutes; 20 for the model), so the loop rows (phase margins, tail and cascode
-room, open-loop gain, booster margin) and the model rows gave no value there. The drawn amplifier's operating
-points are slow to solve, and the loop bench's search of the CMFB point ran its 40 steps too often. HEAD gives
-both benches 60 minutes a run and stops the search at 0.5 mV (doc/design_notes.rst, Loop bench cost). One
-loop run at tt with the 0.5 mV window finished in about 15 minutes beside five other runs, outside CI; the
-60-minute limits have not been exercised. Those rows stand in `signoff/pending` until a CI run measures them.
+The tables are as printed by the CI run of e0b9acc (`bash .ci/run` in a fresh clone beside the shared folder,
+with an empty HOME). Each configuration ended SIGNOFF PASS, with every planted fault caught: the filter
+configuration in 2289 s of rows and 288 s of faults, and the three drawn blocks beside it. The two stretch
+rows of open-loop gain at the fast hot low-supply crossing are missed (67.6 against 70 dB, 61.9 against 64 dB);
+stretch rows gate nothing.
 
-The three drawn blocks' configurations ended SIGNOFF PASS in that run, and their tables follow as printed. The
-filter's own table was not written, because the run had not ended; the figures below are from the logs of the
-filter, noise, startup, switch, phases, logic and flow runs that had finished (build/signoff/rotatingtap/spec/BENCH/RUN).
+signoff/rotatingtap.toml:
 
-| Row | Limit | Worst | Unit | Where | Runs |
-|---|---|---|---|---|---|
-| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.5059 to -0.4849 | dB | tt, ss, ff | 3 |
-| Gain at fs/20, centred window (project row gain_centred) | at least -0.60, at most -0.40 | -0.5059 to -0.4849 | dB | tt, ss, ff | 3 |
-| Attenuation at fs/3 relative to the fs/20 gain, fast mode | at least 40 | 66.488 | dB | ss | 3 |
-| Attenuation at fs/3 relative to the fs/20 gain, low-power mode | at least 40 | 69.103 | dB | ss_lp_1 | 3 |
-| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 66.513 | dB | tt_sample_1 | 8 |
-| THD at fs/20, 0.8 Vppd, fast mode | at most -60 (stretch -70) | -81.206 | dBc | ss | 3 |
-| Output samples against the ideal five-tap response, every corner | at most -30 (project row function_margin: -40) | -53.219 | dB | ss | 3 |
-| Supply power, fast mode (1 MS/s), tt | at most 4 | 0.96786 | mW | tt | 1 |
-| Supply power, low-power mode (250 kS/s), tt | at most 1.1 | 0.29799 | mW | tt_lp_1 | 1 |
-| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 288.88 | uVrms | tt | 1 |
-| Bias start-up from a 10 us supply ramp | at most 20 | 8.5043 | us | ss | 3 |
-| Self-checking sequencer bench: mismatched samples, outputs compared | at most 0, at least 60 | 0, 96 |  | tt | 1 |
-| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 1 |
-| Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 1 |
-| Worst setup and hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224, 0.2077 | ns | tt | 1 |
-| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 (stretch -70) | -79.719 | dBc | ff temp=105 vdd=1.62 | 1 |
-| Gain at fs/20 at that crossing, centred window (project row gain_centred_hot) | at least -0.60, at most -0.40 | -0.51112 | dB | ff temp=105 vdd=1.62 | 1 |
-| Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 3 |
-| Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates | at least 2 | 3.171 | ns | ff | 3 |
-| Least lead of an early phase control before its main phase controls, at the switch gates | at least 0.5 | 0.8799 | ns | ff | 3 |
-
-Every figure above is met, the stretch THD at the hot low-supply crossing included (-79.7 against -70 dBc,
-where the schematic amplifier gave -65.0). The planted faults had not run when this was written.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.48511 | dB | ss | -0.50523 | -0.48511 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 66.809 | dB | ss | 66.809 | 77.886 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 69.978 | dB | ss lp=1 | 69.978 | 85.186 | met on the schematic |
+| Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 66.203 | dB | tt sample 2 | 66.203 | 81.841 | met on the schematic |
+| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -81.459 | dBc | ss | -107.55 | -81.459 | met on the schematic |
+| Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 289.22 | uVrms | tt | 289.22 | 289.22 | met on the schematic |
+| Supply power, fast mode (1 MS/s) | at most 4 | 0.97102 | mW | tt | 0.97102 | 0.97102 | met on the schematic |
+| Supply power, low-power mode (250 kS/s) | at most 1.1 | 0.30045 | mW | tt lp=1 | 0.30045 | 0.30045 | met on the schematic |
+| Stretch: attenuation at fs/3 at typical | at least 50 | 72.147 | dB | tt | 72.147 | 72.147 | met on the schematic (stretch) |
+| Stretch: THD at fs/20 | at most -70 | -81.459 | dBc | ss | -107.55 | -81.459 | met on the schematic (stretch) |
+| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -62.295 | dB | tt | -62.295 | -62.295 | met on the schematic |
+| Output samples against the ideal five-tap response, every corner | at most -30 | -53.333 | dB | ss | -69.302 | -53.333 | met on the schematic |
+| Readout buffer differential loop phase margin, least over its phase configurations | at least 60 | 79.573 | deg | ss lp=0 | 79.573 | 80.704 | met on the schematic |
+| Readout buffer common-mode loop phase margin, least over its phase configurations | at least 45 | 70.354 | deg | tt lp=0 | 70.354 | 77.692 | met on the schematic |
+| Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 85.019 | deg | ff lp=1 | 85.019 | 85.839 | met on the schematic |
+| Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 80.309 | deg | ss lp=0 | 80.309 | 86.622 | met on the schematic |
+| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5088 | us | ss | 6.0082 | 8.5088 | met on the schematic |
+| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 | 0.021969 | dB | ss | 4.3e-05 | 0.021969 | met on the schematic |
+| Self-checking sequencer bench around the model, mismatched samples | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output samples compared by the self-checking bench | at least 60 | 96 |  | tt | 96 | 96 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224 | ns | tt | 0.224 | 0.224 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2077 | ns | tt | 0.2077 | 0.2077 | met |
+| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -79.332 | dBc | ff temp=105 vdd=1.62 | -79.332 | -79.332 | met on the schematic |
+| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -79.332 | dBc | ff temp=105 vdd=1.62 | -79.332 | -79.332 | met on the schematic (stretch) |
+| Gain at fs/20, fast mode, at the fast hot low-supply crossing, centred window | at least -0.6, at most -0.4 | -0.51055 | dB | ff temp=105 vdd=1.62 | -0.51055 | -0.51055 | met on the schematic |
+| Input pair tail headroom, least of both amplifiers | at least 100 | 395.64 | mV | ss lp=0 | 395.64 | 876.48 | met on the schematic |
+| Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 0.51738 | 1.1932 | met on the schematic |
+| Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates, both clock edges | at least 2 | 3.171 | ns | ff | 3.171 | 5.567 | met on the schematic |
+| Least lead of an early phase control falling before its main phase controls, at the switch gates | at least 0.5 | 0.8799 | ns | ff | 0.8799 | 1.611 | met on the schematic |
+| NMOS cascode Vds - Vdsat at the negative output peak, least of both amplifiers, fast hot low-supply crossing | at least 50 | 54.638 | mV | ff temp=105 vdd=1.62 | 54.638 | 54.638 | met on the schematic |
+| Gain at fs/20, fast mode, transistors, centred window | at least -0.6, at most -0.4 | -0.48511 | dB | ss | -0.50523 | -0.48511 | met on the schematic |
+| Output samples against the ideal five-tap response, every corner, with margin | at most -40 | -53.333 | dB | ss | -69.302 | -53.333 | met on the schematic |
+| Amplifier open-loop gain at zero output, least of the buffer's reads and the integrator's dumps | at least 66 | 70.962 | dB | ff lp=0 | 70.962 | 72.69 | met on the schematic |
+| Amplifier open-loop gain at the 0.4 V differential output peaks, least of the reads and dumps | at least 60 | 69.519 | dB | ff lp=0 | 69.519 | 72.014 | met on the schematic |
+| Amplifier open-loop gain at zero output, fast hot low-supply crossing | at least 66 | 67.613 | dB | ff temp=105 vdd=1.62 | 67.613 | 67.613 | met on the schematic |
+| Amplifier open-loop gain at the 0.4 V differential output peaks, fast hot low-supply crossing | at least 60 | 61.93 | dB | ff temp=105 vdd=1.62 | 61.93 | 61.93 | met on the schematic |
+| Stretch: amplifier open-loop gain at zero output | at least 70 | 70.962 | dB | ff lp=0 | 70.962 | 72.69 | met on the schematic (stretch) |
+| Stretch: amplifier open-loop gain at the 0.4 V differential output peaks | at least 64 | 69.519 | dB | ff lp=0 | 69.519 | 72.014 | met on the schematic (stretch) |
+| Stretch: amplifier open-loop gain at zero output, fast hot low-supply crossing | at least 70 | 67.613 | dB | ff temp=105 vdd=1.62 | 67.613 | 67.613 | missed on the schematic (stretch) |
+| Stretch: amplifier open-loop gain at the 0.4 V differential output peaks, fast hot low-supply crossing | at least 64 | 61.93 | dB | ff temp=105 vdd=1.62 | 61.93 | 61.93 | missed on the schematic (stretch) |
+| Cascode booster loop phase margin, least of both amplifiers over their phase configurations | at least 60 | 86.628 | deg | ss lp=1 | 86.628 | 89.152 | met on the schematic |
+| Real-number model's own gain at fs/20, with the block figures of the corner | at least -0.75, at most -0.25 | -0.50492 | dB | tt | -0.50492 | -0.50492 | met on the schematic |
 
 signoff/rt_array.toml:
 
@@ -86,7 +102,8 @@ signoff/rt_ota.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop gain at the +-0.4 V differential output peaks, buffer read configuration with its load | at least 60 | 69.28 | dB | ff | 69.28 | 71.552 | met |
+| Open-loop gain at zero output, buffer read configuration with its load | at least 66 | 70.951 | dB | ff | 70.951 | 72.667 | met |
+| Open-loop gain at the +-0.4 V differential output peaks, buffer read configuration with its load | at least 60 | 69.513 | dB | ff | 69.513 | 71.995 | met |
 
 signoff/rt_sampler.toml:
 
@@ -110,7 +127,7 @@ signoff/rt_sampler.toml:
 | rt_filter | cells/rt_filter.spice | top level, no devices of its own |
 | rt_sampler | cells/rt_sampler.spice, layout/rt_sampler.py | input and readback transmission gates, lvt devices, drawn with P and N mirror-equal |
 | rt_holdbank | cells/rt_holdbank.spice | six hold pairs of 0.75 pF, top-plate sample and read switches, buffer reset switches |
-| rt_ota | cells/rt_ota.spice, layout/rt_ota.py | folded cascode with lvt PMOS input pair, gain-boosted NMOS cascodes and switched-capacitor CMFB, used as buffer and integrator, drawn with a common-centroid input quad |
+| rt_ota | cells/rt_ota.spice, layout/rt_ota.py | folded cascode with lvt PMOS input pair, gain-boosted NMOS cascodes and switched-capacitor CMFB, used as buffer and integrator, drawn from one-finger units with a common-centroid input quad |
 | rt_taps | cells/rt_taps.spice | tap charge and dump switches, Cf reset gates, 2 pF output load a side |
 | rt_array | cells/rt_array.spice, layout/rt_array.py | 48 unit cap_mim_m3_1 capacitors: taps 1-3-4-3-1 and Cf = 12 units a side, drawn in common centroid with a dummy ring |
 | rt_bias | cells/rt_bias.spice | beta multiplier with DC-sensed start-up, 4:1 mirrors on lp, vcm divider with 12.7 pF |
@@ -164,26 +181,33 @@ everything that failed stands in `signoff/pending`, with its reason.
 
 - Drawn blocks. rt_array, rt_ota and rt_sampler are drawn (layout/*.py, built by `make layout` into
   build/gds), each with its own configuration in signoff/ (DRC in KLayout and Magic, LVS, capacitance
-  extraction and one row on the block alone). Every filter, loop, noise, model and switch run of the filter
-  configuration simulates their extractions. rt_holdbank, rt_taps, rt_bias and rt_phases are still
+  extraction and rows on the block alone). Every filter, loop, noise, model, phases and switch run of the
+  filter configuration simulates their extractions. rt_holdbank, rt_taps, rt_bias and rt_phases are still
   schematics with estimated wire loads.
+- Not built yet, and listed in `signoff/pending`: the decimating variant (rotatingtap_dec) with its tap
+  select rt_tapsel, and the drawings of rt_holdbank, rt_taps, rt_bias and rt_phases. Their locked limits
+  files are copied but included by no configuration.
 - Amplifier. rt_ota's NMOS cascodes are gain-boosted, and its PMOS sources and cascodes have long channels.
   The loop bench finds each amplifier's CMFB control voltage by a search of operating points and prints the
   open-loop gain at zero output and at the 0.4 V differential peaks in every read and dump.
 - One run while designing: `make filter-tt`, or `signoff sim signoff/rotatingtap.toml BENCH --corner tt`.
-- CI time and CPU: the CI run of d3ea5e8 is over both limits and had not ended 70 minutes after
-  it started, when this was written. Its filter runs took 1168 to 1244 s each with eight sharing the cores,
-  twice the schematic amplifier's cost (doc/design_notes.rst, Filter run cost), so the sixteen filter runs
-  alone are about 320 CPU minutes. Its loop runs used their whole 30 minutes before the time-out and its
-  model runs their 20 minutes, about 330 CPU minutes more. Before this landing, CI took 29 min 55 s and 172
-  CPU minutes (4e53ef0). The levers in sight are fewer, wider fingers in rt_ota's drawing (device evaluation
-  is 70% of a filter run), the loop bench's operating points, and the lp record without its THD part.
+- CI time and CPU: the CI run of e0b9acc took 43 min 25 s and 274 CPU minutes (16,441 s of user and system
+  time under `/usr/bin/time`), over the aim of 30 minutes and 200 CPU minutes. The fifteen filter runs took
+  560 to 770 s each, 169 CPU minutes together, and the seven loop runs 324 to 846 s, 63 minutes. The three
+  model runs took 318 to 340 s each on two processes, the three phases runs 217 to 227 s, and the faults
+  about 10 minutes (the six loop reruns of cmfb_point_offset 63 to 107 s each). The filter runs are the
+  overrun's cause: each simulates two extracted amplifiers, the extracted array and sampler, and the
+  schematic phase generator, and device evaluation is most of a run. The CI run of e7d83f4 went past the
+  2 hours that CI is given, and the one of d3ea5e8 had not ended after 105 minutes, when it was stopped.
+  Since then rt_ota is drawn from one-finger units (99 extracted transistors against 154), the filter bench
+  factors with KLU, the loop, noise and model decks skip ngspice's first Newton pass, a loop run outside
+  the 10 mV common-mode window stops, and the vcn-diode fault reruns rt_ota's own gain bench instead of the
+  loop bench (doc/design_notes.rst, Filter run solver and Loop bench cost). Before the drawn amplifier, CI
+  took 29 min 55 s and 172 CPU minutes (4e53ef0).
 - The crossings (`make crossings`, doc/crossings.rst) were not run on this amplifier or on the drawn
   blocks; doc/crossings.rst is from the tree of 892f258.
-- The lp filter runs still carry the THD part of their record, which no lp row needs; cutting it (about 9
-  CPU minutes) is not done.
-- The planted fault ota_vcn_diode_wide patches rt_ota's schematic, which no filter run simulates now that
-  rt_ota is drawn, so it is not caught; it stands in `signoff/pending`. With cmfb_point_offset applied to
-  HEAD, a loop run at tt (stopped after the first reads) moved the buffer's output common mode 556 mV and
-  gave those reads no margin, so buffer_pm cannot be printed, as the fault needs.
+- The lp filter runs still carry the THD part of their record, which no lp row needs; cutting it is not done.
+- The planted fault ota_vcn_diode_wide draws rt_ota's vcn diode too short, in layout and netlist, and is
+  caught by the gain row of signoff/rt_ota.toml. cmfb_point_offset moves the loop bench's CMFB point by
+  50 mV, and the loop run stops at the first configuration, with no margin printed.
 - Earlier run records, with the figures of the schematic amplifier, are in doc/design_notes.rst.
