@@ -299,7 +299,7 @@ class Drawing:
                 self.square(layer, first + index * pitch, y, 0.17, centre)
 
     def column(self, kind, x, y1, y2):
-        """A tap strip along y, drawn on both halves."""
+        """A tap strip along y at x, drawn where given and not mirrored."""
         self.box(TAP, x - 0.145, y1, x + 0.145, y2, True)
         self.box(NSDM if kind == "n" else PSDM, x - 0.27, y1, x + 0.27, y2, True)
         for layer in (LI, MET1):

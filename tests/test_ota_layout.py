@@ -23,12 +23,15 @@ def test_halves_are_mirror_images_but_for_crossovers_and_input_lines(ota):
     module, layout, top = ota
     # The crossovers sit on the centre line, and the input pair's rows and gate lines follow its half turn.
     # The ib diode is one unit of one finger on the centre line, with its source on one side.
-    rows = [y for y in module.Y_D]
-    reach = float(module.DEVICES["input"].split()[2]) / 2 + 2.0
+    def half_width(kind):
+        return float(module.DEVICES[kind].split()[2]) / 2
+
+    reach = half_width("input") + 2.0
     edge = module.X_INPUT + 0.2
+    diode = half_width("source") + 0.5
     kept_out = db.Region(db.Box(-750, -10**6, 750, 10**6))
-    kept_out.insert(db.DBox(-edge, min(rows) - reach, edge, max(rows) + reach).to_itype(layout.dbu))
-    kept_out.insert(db.DBox(-0.9, module.Y_A - 6.5, 0.9, module.Y_A + 6.5).to_itype(layout.dbu))
+    kept_out.insert(db.DBox(-edge, min(module.Y_D) - reach, edge, max(module.Y_D) + reach).to_itype(layout.dbu))
+    kept_out.insert(db.DBox(-0.9, module.Y_A - diode, 0.9, module.Y_A + diode).to_itype(layout.dbu))
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype in (LABEL, PIN):
             continue
