@@ -16,12 +16,14 @@
 .param vdd=1.8
 .param lp=0
 .param vicm_offset=0
+.param record=0
 .param tclk={lp > 0.5 ? 1/1.5e6 : 1/6e6}
 .param f20={1/(120*tclk)}
 .param f3={1/(18*tclk)}
-* The tone changes between x[26] and x[27], taken 165 and 171 clock periods in.
-.param tswitch={168.5*tclk}
-.param tstop={236*tclk}
+* Frame k ends slot 5 phi1 at (9 + 6k) clock periods. Record 0 runs 38 frames and changes tone between x[26]
+* and x[27]. Record 1 runs 22 frames and changes between x[10] and x[11].
+.param tswitch={record > 0.5 ? 72.5*tclk : 168.5*tclk}
+.param tstop={record > 0.5 ? 137*tclk : 236*tclk}
 .param tmax={lp > 0.5 ? 20n : 10n}
 
 * SUPPLY, CLOCK AND RESET
@@ -30,6 +32,7 @@ vclk clkin 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clkin clk 50
 vrst rstin 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+0.2n} {vdd})
 vlp lpin 0 {lp*vdd}
+vrecord record 0 {record}
 
 * SEQUENCER
 * Bridges get the delay and edge of a real driver, not the 1 ns default.
@@ -68,7 +71,7 @@ cnn cnn 0 0.5p
 cvalid valid 0 10f
 
 .tran 1n {tstop} 0 {tmax}
-.save v(clk) v(enout) v(valid) v(outp) v(outn) v(srcp) v(srcn) v(xdut.bufp) v(xdut.bufn) v(vdd) i(vvdd)
+.save v(record) v(clk) v(enout) v(valid) v(outp) v(outn) v(srcp) v(srcn) v(xdut.bufp) v(xdut.bufn) v(vdd) i(vvdd)
 
 .control
 run
@@ -84,9 +87,10 @@ let bufp = v(xdut.bufp)
 let bufn = v(xdut.bufn)
 let vdd = v(vdd)
 let idd = -i(vvdd)
+let record = v(record)
 set wr_singlescale
 set wr_vecnames
-wrdata filter.dat clk enout valid outp outn srcp srcn bufp bufn vdd idd
+wrdata filter.dat clk enout valid outp outn srcp srcn bufp bufn vdd idd record
 rusage all
 .endc
 .end

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rotatingtap.spectrum import fitted_tone
+
 ROOT = Path(__file__).resolve().parents[2]
 MODEL_SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "rtl" / "rt_filter_model.sv",
                  ROOT / "rtl" / "rt_sequencer.sv"]
@@ -26,18 +28,7 @@ class ModelError(RuntimeError):
 # TONE FIT
 def fit_tone(values, cycles_per_sample):
     """Amplitude of a tone of known frequency, by least squares with an offset, over any number of cycles."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or len(values) < 4:
-        raise ValueError(f"a tone fit needs at least 4 samples, got {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a sample to fit is not finite")
-    phase = 2 * math.pi * cycles_per_sample * np.arange(len(values))
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(values))))
-    if np.linalg.matrix_rank(basis) < 3:
-        raise ValueError(f"{len(values)} samples at {cycles_per_sample} cycles a sample cannot separate "
-                         "the tone from the offset")
-    (cosine, sine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return math.hypot(cosine, sine)
+    return fitted_tone(values, cycles_per_sample)[0]
 
 
 def tone_gain_db(x, y, frames, cycles_per_sample):

@@ -23,6 +23,22 @@ def amplitude(samples, tone_bin):
     return 2 * magnitude
 
 
+def fitted_tone(samples, cycles_per_sample):
+    """Amplitude and offset of a tone of known frequency, by least squares over part of a cycle or more."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 4:
+        raise ValueError(f"a tone fit needs at least 4 samples, got {samples.size}")
+    if not np.isfinite(samples).all():
+        raise ValueError("the record holds a non-finite sample")
+    phase = 2 * np.pi * cycles_per_sample * np.arange(len(samples))
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(samples))))
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ValueError(f"{len(samples)} samples at {cycles_per_sample:g} cycles a sample cannot "
+                         "separate the tone from the offset")
+    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(cosine, sine)), float(offset)
+
+
 def _ratio_db(numerator, denominator, what):
     if not denominator > 0:
         raise ValueError(f"the {what} is zero")

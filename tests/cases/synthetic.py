@@ -15,8 +15,10 @@ ENABLE_DELAY = 0.7e-9
 class Timing:
     fclk: float = 6e6
     vdd: float = 1.8
-    frames: int = 40
+    frames: int = 38
     start: float = 0.7e-6  # rising edge that opens slot 0 of frame 0
+    first_stopband: int = 26  # first input sample at fs/3
+    record: int = 0
 
     @property
     def period(self):
@@ -42,7 +44,7 @@ def bench_source(timing, fill=True):
     instants = timing.instants()
     low = timing.fclk / 120
     high = timing.fclk / 18
-    switch = (instants[25] + instants[26]) / 2
+    switch = (instants[timing.first_stopband - 1] + instants[timing.first_stopband]) / 2
     begin = 0.0 if fill else (instants[5] + instants[6]) / 2
 
     def source(time):
@@ -157,6 +159,7 @@ class Waves:
             "bufn": self.vcm - differential_buffer / 2,
             "vdd": np.full(len(time), vdd),
             "idd": idd_wave,
+            "record": np.full(len(time), float(timing.record)),
         }
         return columns
 
@@ -164,13 +167,19 @@ class Waves:
         return self.timing.vdd * (self.idd_base + self.idd_clock / 2)
 
 
-def write_record(path, columns, names=COLUMNS, drop=()):
+def write_record(path, columns, names=COLUMNS + ("record",), drop=()):
     names = [name for name in names if name not in drop]
     table = np.column_stack([columns[name] for name in names])
     lines = [" " + " ".join(f"{name:<15}" for name in names)]
     lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in table]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def short_timing(**settings):
+    """The timing of the filter testbench's short record."""
+    settings = {"frames": 22, "first_stopband": 11, "record": 1, **settings}
+    return Timing(**settings)
 
 
 def bench_record(path, timing=None, fill=True, gain=1.0, offset=0.0, **options):
