@@ -30,10 +30,10 @@ test: all
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
-# One fast-mode run at the typical corner's own supply and temperature: without them, signoff sim also runs
-# the rows that set vdd and temp for the hot low-supply crossing.
+# One full-record fast-mode run at the typical corner's own supply and temperature: without them, signoff sim
+# also runs the short record and the rows that set vdd and temp for the hot low-supply crossing.
 filter-tt: all
-	$(SIGNOFF) sim $(CONFIG) filter --corner tt --at lp=0 --at vdd=1.8 --at temp=27 --samples 0
+	$(SIGNOFF) sim $(CONFIG) filter --corner tt --at record=0 --at lp=0 --at vdd=1.8 --at temp=27 --samples 0
 
 # Full response and a 1024-sample THD on the model, with the block figures of a model bench run at tt.
 MODEL_RUN := build/model_tt

@@ -49,13 +49,13 @@ $(SHORT_RUNS): crossing-short-%: cosim layout
 	$(call run_crossing,$(CROSSINGS_DIR)/short/$*,$(SHORT_BENCHES) --corner $* $(POINT_$*))
 
 $(FILTER_FAST_RUNS): crossing-filter-lp0-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp0/$*,filter --corner $* --samples 0 --at lp=0 $(POINT_$*))
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp0/$*,filter --corner $* --samples 0 --at record=0 --at lp=0 $(POINT_$*))
 
 $(FILTER_LP_RUNS): crossing-filter-lp1-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp1/$*,filter --corner $* --samples 0 --at lp=1 $(POINT_$*))
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_lp1/$*,filter --corner $* --samples 0 --at record=0 --at lp=1 $(POINT_$*))
 
 $(FILTER_LOW_RUNS): crossing-filter-vicm_low-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_low/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=-0.05 $(POINT_$*))
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_low/$*,filter --corner $* --samples 0 --at record=0 --at lp=0 --at vicm_offset=-0.05 $(POINT_$*))
 
 $(FILTER_HIGH_RUNS): crossing-filter-vicm_high-%: cosim layout
-	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_high/$*,filter --corner $* --samples 0 --at lp=0 --at vicm_offset=0.05 $(POINT_$*))
+	$(call run_crossing,$(CROSSINGS_DIR)/filter_vicm_high/$*,filter --corner $* --samples 0 --at record=0 --at lp=0 --at vicm_offset=0.05 $(POINT_$*))

@@ -292,8 +292,8 @@ def _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_n
         f"- short benches: ``signoff sim {config_name} switch loop startup phases noise --corner NAME --at vdd=V --at temp=T``, "
         "with the crossing's own supply and temperature, which runs the loop bench at lp = 0 and 1;", 110, subsequent_indent="  ", break_on_hyphens=False)
     out += textwrap.wrap(
-        f"- filter: ``signoff sim {config_name} filter --corner NAME --samples 0 --at lp=0 --at vdd=V --at temp=T`` (or "
-        "``lp=1``), and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common mode.", 110,
+        f"- filter: ``signoff sim {config_name} filter --corner NAME --samples 0 --at record=0 --at lp=0 --at vdd=V --at temp=T`` "
+        "(or ``lp=1``), the full record in both modes, and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common mode.", 110,
         subsequent_indent="  ", break_on_hyphens=False)
     out.append("")
     if netlists == {"schematic"}:
