@@ -923,3 +923,84 @@ rt_ota is now drawn from one-finger units (rt_ota layout, above). The old deck w
 (one-finger rt_ota, KLU), run directly in ngspice at the same time on one thread each, took 690 s and 469 s
 of analysis. In the CI run of e0b9acc the fifteen filter runs took 560 to 770 s each with every core busy,
 where the CI run of d3ea5e8 took 1162 to 1478 s, and 2197 s at the hot crossing.
+
+Short filter record
+-------------------
+
+The rows atten_fs3_lp, power_lp and atten_fs3_mismatch need neither THD nor fir_error, so their eleven filter
+runs (lp at tt, ss and ff, and the eight mismatch samples) take record 1. It keeps the six fill frames, fits a
+tone of known frequency and an offset to six fs/20 outputs (frames 6 to 11, one from each hold pair) and the
+inputs one frame before them, switches the source to fs/3 between x[10] and x[11], and takes the six stopband
+outputs of frames 16 to 21, whose delay line holds fs/3 alone. It runs 22 frames (137 clock periods) where
+record 0 runs 38 (236). The attenuation is referred to the fitted gain, and the fold tones to the fitted
+offset. The deck writes the record it ran as a column of its record, and filter_post fails when that column
+differs from the run's ``record`` setting or when the record does not hold exactly that record's frames.
+
+We first ran both records at reltol 1e-4 (``signoff sim ... filter --corner tt --at lp=L --at vdd=1.8 --at
+temp=27 --at record=R --samples 0``, the four at once beside four other simulations on the 8-core machine,
+extracted rt_array, rt_ota and rt_sampler, schematic elsewhere). The times are ngspice's analysis time, which
+on this build is elapsed time.
+
+=========================  ==========  ==========  ==========  ==========
+figure                     fast, R=0   fast, R=1   lp, R=0     lp, R=1
+=========================  ==========  ==========  ==========  ==========
+gain at fs/20 (dB)         -0.49723    -0.49682    -0.50570    -0.50551
+attenuation at fs/3 (dB)   72.147      72.413      78.396      78.507
+power (mW)                 0.97102     0.97101     0.30045     0.30044
+timepoints                 116,889     67,746      122,149     70,593
+analysis time (s)          564         332         574         338
+=========================  ==========  ==========  ==========  ==========
+
+Record 1 took 59% of record 0, just inside the 60% asked of it. Its rows hold at least 26 dB of margin, so
+we tried looser tolerances on the short record. The run.sp of each record-1 run above was run directly in
+ngspice under ``/usr/bin/time``, on one thread, with only its reltol changed (user seconds; the reltol 1e-4
+column is the signoff run above, in analysis seconds).
+
+=========================  =========  =========  =========  =========
+fast mode, record 1        1e-5       1e-4       3e-4       1e-3
+=========================  =========  =========  =========  =========
+gain at fs/20 (dB)         -0.49633   -0.49682   -0.49612   -0.49790
+attenuation at fs/3 (dB)   72.407     72.413     72.528     72.048
+power (mW)                 0.97097    0.97101    0.97105    0.97134
+offset (mV)                -0.0147    -0.0006    -0.0124    -0.0042
+fold to DC (dBc)           -88.7      -110.6     -93.7      -102.7
+fold to fs/6 (dBc)         -110.2     -113.1     -101.8     -101.6
+timepoints                 151,926    67,746     39,129     18,882
+CPU or analysis time (s)   707        332        255        117
+=========================  =========  =========  =========  =========
+
+=========================  =========  =========  =========  =========
+lp mode, record 1          1e-5       1e-4       3e-4       1e-3
+=========================  =========  =========  =========  =========
+gain at fs/20 (dB)         -0.50522   -0.50551   -0.50515   -0.50634
+attenuation at fs/3 (dB)   78.491     78.507     78.328     78.136
+power (mW)                 0.30043    0.30044    0.30045    0.30052
+fold to DC (dBc)           -106.0     -112.6     -88.9      -82.5
+fold to fs/6 (dBc)         -117.5     -112.0     -113.9     -100.5
+timepoints                 156,110    70,593     42,137     21,546
+CPU or analysis time (s)   730        332        269        130
+=========================  =========  =========  =========  =========
+
+At reltol 1e-3 the short record gives its gain within 0.002 dB, its attenuation within 0.4 dB and its power
+within 0.04% of the reltol 1e-5 run, for a sixth of the CPU. The fold tones of a run without mismatch wander
+between -82 and -113 dBc with the tolerance, tighter or looser, so fold figures below about -90 dBc are not
+resolved by this record at any of these settings. The mismatch samples fold at -77 to -105 dBc. The same
+deck's record 0 at reltol 1e-3 moved THD from -92.7 to -88.0 dBc and the buffer reset residual from 0.014
+to 0.062 mV, so record 0 keeps reltol 1e-4 and the deck sets 1e-3 only for record 1.
+
+As taken, both records of the same netlist ran at once under ``/usr/bin/time`` around ``signoff sim``
+(extraction and post included), beside seven other simulations:
+
+=========================  ==========  ==========  ==========  ==========
+figure                     fast, R=0   fast, R=1   lp, R=0     lp, R=1
+=========================  ==========  ==========  ==========  ==========
+gain at fs/20 (dB)         -0.49723    -0.49790    -0.50570    -0.50634
+attenuation at fs/3 (dB)   72.147      72.048      78.396      78.136
+power (mW)                 0.97102     0.97134     0.30045     0.30052
+THD at fs/20 (dBc)         -92.74      not given   -94.85      not given
+timepoints                 116,889     18,882      122,149     21,546
+CPU, user and system (s)   704         143         716         152
+=========================  ==========  ==========  ==========  ==========
+
+A record-1 run costs 20 to 21% of a record-0 run of the same netlist, its gain lies within 0.001 dB, its
+attenuation within 0.3 dB and its power within 0.03% of record 0.
