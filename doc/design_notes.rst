@@ -978,7 +978,7 @@ power (mW)                 0.30043    0.30044    0.30045    0.30052
 fold to DC (dBc)           -106.0     -112.6     -88.9      -82.5
 fold to fs/6 (dBc)         -117.5     -112.0     -113.9     -100.5
 timepoints                 156,110    70,593     42,137     21,546
-CPU or analysis time (s)   730        332        269        130
+CPU or analysis time (s)   730        338        269        130
 =========================  =========  =========  =========  =========
 
 At reltol 1e-3 the short record gives its gain within 0.002 dB, its attenuation within 0.4 dB and its power
