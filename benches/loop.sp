@@ -217,9 +217,10 @@ xrref rref 0 0 sky130_fd_pr__res_high_po w=10 l=1
 iref 0 rref 1m
 
 * CLOCKED COPY
-* Third amplifier on its own bias, inputs at vcm, running its SC CMFB for 24 clock periods.
-xbias_clk vdd 0 lpin vcm_clk ib_clk ib_spare rt_bias
-xclk vdd 0 vcm_clk vcm_clk clkp clkn vcm_clk ph1_clk ph1b_clk ph2_clk ph2b_clk ib_clk rt_ota
+* Third amplifier on its own bias and supply, inputs at vcm, running its SC CMFB for 24 clock periods.
+vsup_clk vdd_clk 0 {vdd}
+xbias_clk vdd_clk 0 lpin vcm_clk ib_clk ib_spare rt_bias
+xclk vdd_clk 0 vcm_clk vcm_clk clkp clkn vcm_clk ph1_clk ph1b_clk ph2_clk ph2b_clk ib_clk rt_ota
 cclkp clkp 0 1p
 cclkn clkn 0 1p
 vph1_clk ph1_clk 0 pulse({vdd} 0 {tclk/2} 0.2n 0.2n {tclk/2+3.8n} {tclk})
@@ -285,6 +286,12 @@ let xa_buf = 0
 let fa_buf = 0
 let xa_int = 0
 let fa_int = 0
+let xp_buf_up = 0
+let xp_buf_down = 0
+let xp_buf_zero = 0
+let xp_int_up = 0
+let xp_int_down = 0
+let xp_int_zero = 0
 let steps = 0
 let ok_gain = 1
 let gain_error = 0
@@ -311,10 +318,13 @@ let const.cmfb_point = v(xclk.cmg)[last]
 let const.clk_ocm = 1000*((v(clkp)[last] + v(clkn)[last])/2 - v(vcm_clk)[last])
 echo "cmfb_point_v = $&cmfb_point"
 echo "cmfb_clocked_ocm_mv = $&clk_ocm"
-alter vcmfb_buf dc = $&cmfb_point
-alter vcmfb_int dc = $&cmfb_point
+alter vcmfb_buf dc = const.cmfb_point
+alter vcmfb_int dc = const.cmfb_point
 alter vsup_buf dc = $&vd
 alter vsup_int dc = $&vd
+* The copy is switched off once its point is read. Its ideal CMFB through 1 TOhm made every later operating
+* point take 600 to 800 Newton iterations of gmin stepping at tt, against 100 to 200 without it.
+alter vsup_clk dc = 0
 foreach res rtran_intp rtran_intn rtran_bufp rtran_bufn rtran_cmbuf rtran_cmint
 + rshunt_intp rshunt_intn rshunt_bufp rshunt_bufn rshunt_cmbuf rshunt_cmint
   alter $res = 1e15
@@ -323,17 +333,17 @@ foreach res rint_dcp rint_dcn rbuf_dcp rbuf_dcn rcmfb_buf rcmfb_int
   alter $res = 1
 end
 destroy all
-op
-let const.rloop = v(rref)/1e-3
-destroy all
 
 * PHASE CONFIGURATIONS
 * 0-4: slot s phi1, read of tap s (integrator holds); 5-9: slot s phi2, dump of tap s (buffer reset);
 * 10: slot 5 phi1, sampling and output presentation; 11: slot 5 phi2, Cf reset.
 set bo = bx
 set io = ix
-let const.xa_buf = cmfb_point
-let const.xa_int = cmfb_point
+foreach amp buf int
+  foreach point up down zero
+    let const.xp_{$amp}_{$point} = cmfb_point
+  end
+end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let const.kk = $k
   let const.sl = kk - 5*(kk ge 5)
@@ -408,13 +418,29 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       alter vprobe_{$gain_tag}n dc = $&shift
     end
 
+* The peaks' control voltages lie a few microvolts from the zero output's, so each amplifier keeps a last point
+* for the zero output and for each peak, and the search starts from the one of the same output.
+    set point = zero
+    if sign gt 0
+      set point = up
+    end
+    if sign lt 0
+      set point = down
+    end
+    foreach amp $search_amps
+      let const.xa_{$amp} = xp_{$amp}_{$point}
+    end
+
 * CMFB SEARCH
 * At 70 dB the imposed control voltage must be right to a few microvolts, which the clocked copy's transient
 * cannot give. Each search starts from the amplifier's last point, the copy's value at first. The error is the
 * output common mode's distance from vcm plus 10 MOhm times the common-mode current in the DC path, which carries
-* the error where the path holds the outputs. The control steps out, doubling from 1 uV, until the error changes
-* sign, then false position (Illinois) narrows it to 0.5 mV. The two amplifiers share no DC path, so they are
-* searched one after the other. The 10 mV window below judges what they reach.
+* the error where the path holds the outputs. A start within 0.5 mV is kept as it is. Otherwise the control
+* steps out, doubling from 1 uV, until the error changes sign, then false position (Illinois) narrows it to
+* 0.5 mV. The two amplifiers share no DC path, so they are searched one after the other. The 10 mV window below
+* judges what they reach.
+* The control voltage goes to alter as a vector. A $& substitution keeps six digits, 1 uV here, and a reset's
+* search ran its 40 steps without reaching the stop on that grid.
     foreach amp $search_amps
       strcmp is_buf "$amp" "buf"
       if $is_buf = 0
@@ -423,7 +449,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
         set on = $io
       end
       let const.x0 = xa_{$amp}
-      alter vcmfb_{$amp} dc = $&x0
+      alter vcmfb_{$amp} dc = const.x0
       op
       let const.f0 = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$amp}_offp) + i(v{$amp}_offn))
       destroy all
@@ -439,8 +465,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       let const.bracketed = 0
       let const.side = 0
       let const.steps = 0
-      dowhile abs(fbest) gt 5e-4 and steps lt 40
-        alter vcmfb_{$amp} dc = $&x
+      while abs(fbest) gt 5e-4 and steps lt 40
+        alter vcmfb_{$amp} dc = const.x
         op
         let const.f = (v({$on}p) + v({$on}n))/2 - v(vcm) + 5e6*(i(v{$amp}_offp) + i(v{$amp}_offn))
         destroy all
@@ -481,11 +507,14 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
         end
         let const.steps = steps + 1
       end
-      alter vcmfb_{$amp} dc = $&xbest
+      alter vcmfb_{$amp} dc = const.xbest
       let const.xa_{$amp} = xbest
       let const.fa_{$amp} = fbest
     end
 * end of the CMFB search
+    foreach amp $search_amps
+      let const.xp_{$amp}_{$point} = xa_{$amp}
+    end
 
 * Zero output: search distance, output common mode and tail room
     if sign = 0
@@ -494,6 +523,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
       let const.shift = 1e6*(xa_int - cmfb_point)
       echo "integrator_{$cfg_i}_cmfb_shift_uv = $&shift"
       op
+      let const.rloop = v(rref)/1e-3
       let const.ocm_b = 1000*((v(bxp) + v(bxn))/2 - v(vcm))
       let const.ocm_i = 1000*((v(ixp) + v(ixn))/2 - v(vcm))
       let const.room_b = 1000*(abs(@m.xcopy_tail_buf.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcopy_tail_buf.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -746,5 +776,8 @@ if gbw gt 0
   echo "dc_gain_db = $&dc_gain"
   echo "gbw_mhz = $&gbw"
 end
+
+* RUN COST
+rusage all
 .endc
 .end

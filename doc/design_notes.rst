@@ -923,3 +923,90 @@ rt_ota is now drawn from one-finger units (rt_ota layout, above). The old deck w
 (one-finger rt_ota, KLU), run directly in ngspice at the same time on one thread each, took 690 s and 469 s
 of analysis. In the CI run of e0b9acc the fifteen filter runs took 560 to 770 s each with every core busy,
 where the CI run of d3ea5e8 took 1162 to 1478 s, and 2197 s at the hot crossing.
+
+Loop bench run time
+-------------------
+
+A loop run spent its time in operating points. Each of the 12 phase configurations searches the CMFB control
+voltage of one or both amplifiers with one ``op`` a step, and every AC sweep solves its own operating point, so
+a tt run solved 513 of them, each by gmin stepping. We found three causes and removed them. The rows, the
+printed figures, the 10 mV window, the 0.5 mV search stop and every solver option are as they were.
+
+- The clocked copy stayed powered after its transient. Its start-up CMFB, an ideal loop through 1 TOhm, is
+  hard for the DC solver. In one tt deck run directly in ngspice, an operating point after the transient took
+  622 Newton iterations of gmin stepping with the copy powered and 97 without it (832 and 187 with lp = 1).
+  The copy now has a supply of its own, set to zero once its CMFB point is read.
+- The search handed the control voltage to ``alter`` through a ``$&`` substitution, which keeps six
+  significant digits, 1 uV at 0.68 V. In every buffer reset a step of 1 uV moves the error by more than the
+  stop, so each reset search ran all its 40 steps, 287 of the 513 operating points at tt. The same grid
+  explains why the reset operating points fell on one of two values (Loop bench operating point, above). The
+  control voltage now goes to ``alter`` as a vector. The first reset search of a run ends within 5 operating
+  points and the later ones in one.
+- The search loop was a ``dowhile``, so it stepped once even from a start already within the stop, and each
+  search started from the amplifier's last point at whatever output. It is now a ``while`` loop, and each
+  amplifier keeps its last point for the zero output and for each peak, which lie a few microvolts apart. The
+  reference resistor is read at the first zero-output operating point instead of one of its own.
+
+The before runs are of commit fe8e804, the after runs of this change, with ``signoff sim signoff/rotatingtap.toml
+loop --corner tt --samples 0 -j 1`` and ``signoff sim signoff/rotatingtap.toml loop --corner ff --at vdd=1.62
+--at temp=105 --at lp=0 --samples 0 -j 1``, each in its own output folder, on extracted rt_ota, rt_sampler and
+rt_array with schematics elsewhere. The tt command runs three points, since the margin rows ask for lp = 0 and
+1 and the hot rows' 105 C and 1.62 V move to tt with ``--corner tt``. CPU seconds are the ngspice process's user
+and system time, read once a second. An operating point is one gmin-stepping note in the run's log, counting
+those of the transient and of every AC sweep.
+
+==============================  ==============  ==============  ================  ================
+run                             CPU s before    CPU s after     points before     points after
+==============================  ==============  ==============  ================  ================
+tt, lp = 0                      498             79              513               204
+tt, lp = 1                      301             112             513               205
+tt, 105 C, 1.62 V, lp = 0       428             55              514               208
+ff, 105 C, 1.62 V, lp = 0       554             94              554               221
+==============================  ==============  ==============  ================  ================
+
+The machine was shared with other work, its load average rising from 1 to 10 during the before runs and lying
+between 4.5 and 7.5 during the after runs, so the ratios are rough. The lp = 1 point gains least, because its
+transient is four times longer and its operating points take about twice the iterations. Its two decks, run
+directly in ngspice side by side, took 402 s and 294,087 Newton iterations before and 123 s and 76,564
+iterations after, a ratio of 31%.
+
+Every figure that the bench prints came out under the same names and in the same order, 214 values a run. The
+table gives the summary figures that the rows read.
+
+========================  ============  ============  ============  ============
+figure                    tt before     tt after      hot before    hot after
+========================  ============  ============  ============  ============
+buffer_pm_deg             79.634        79.637        79.221        79.228
+buffer_cm_pm_deg          70.354        70.354        71.822        71.822
+integrator_pm_deg         85.650        85.650        85.473        85.473
+integrator_cm_pm_deg      85.628        85.629        85.614        85.615
+booster_pm_deg            87.912        87.912        89.088        89.088
+ota_gain_db               72.690        72.690        67.613        67.616
+ota_gain_peak_db          72.014        72.013        61.930        61.933
+dc_gain_db                69.146        69.146        66.501        66.502
+gbw_mhz                   34.970        34.970        40.656        40.656
+tail_room_mv              648.00        648.00        637.69        637.71
+sink_room_mv              51.63         51.63         49.59         49.59
+cascode_room_mv           180.91        180.83        54.64         54.80
+source_room_mv            188.98        188.98        99.42         99.83
+ota_idd_ua                245.87        245.87        344.52        344.53
+========================  ============  ============  ============  ============
+
+The tt columns are at lp = 0 and the hot columns at ff, 105 C and 1.62 V. Over all four points, the phase
+margins of every configuration moved by at most 0.008 degree, the gains by at most 0.011 dB and the
+crossovers by at most 0.003 MHz. The output common modes, CMFB errors and headroom figures moved by at most
+0.58 mV, which a 0.5 mV stop on either side of vcm allows, and the search distances by at most 2 uV.
+No row changed its verdict.
+
+The planted fault cmfb_point_offset was rewritten for the new lines and plants the same 50 mV. Applied to a copy
+of the tree, ``signoff sim ... loop --corner tt`` stopped every point at the first configuration, with the
+output common mode about 0.5 V from vcm, and buffer_pm gave no value.
+
+The noise and model benches run the loop bench's search as their own, so the vector ``alter`` and the ``while``
+loop reach them as well. The switched-off copy and the starting points kept for each output are the loop
+bench's alone. We ran ``signoff sim signoff/rotatingtap.toml noise --corner tt --samples 0 -j 1``, and the same
+for model, once on a copy of the tree of fe8e804 and once on this change. The noise bench gave 289.22 uVrms
+both times, and every term agreed to its printed digits but the integrator's output term (200.52 against
+200.53 uVrms). Its configuration deck solved 36 operating points instead of 45. The model bench gave a model
+gain of -0.50492 dB and a model error of 0.007443 dB both times. Its amplifier gains moved by at most 0.01%
+and its crossovers by 0.001 MHz, and its configuration deck solved 93 operating points instead of 121.
