@@ -255,3 +255,42 @@ the sign-off tool's rules before the work started.
      - rt_tapsel's gate carries the signal and a plain gate is dead near 0.8 V at ss cold.
      - Built like rt_sampler's gates and held to the signal-gate budget.
      - Not built yet: the variant's switch bench rows.
+
+Review of the landing of the drawn amplifier
+--------------------------------------------
+
+The landing of the boosted, drawn rt_ota and the drawn rt_sampler was read, and its CI was run again in a
+fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - J1
+     - CI took 43 to 59 minutes and 274 to 384 CPU minutes on 8 cores, against 30 minutes, and eleven of its
+       fifteen filter runs judge only the fs/3 attenuation and the power.
+     - Short record (``record = 1``) on the three rows that need no THD, at reltol 1e-3 against a recorded
+       reltol 1e-5 run. Loop bench with far fewer operating points. Model and phases benches cut to what
+       their rows and the model need.
+     - Record 1 against record 0 at tt fast and tt lp, and the tolerance runs, in the design notes (Short
+       filter record). The fresh-clone CI run under ``/usr/bin/time``, with each bench's CPU, in the README
+       notes.
+   * - J2
+     - No planted circuit fault moved a figure of the model.
+     - A circuit slip in a cell that the model bench simulates, planted in the filter configuration and caught
+       by the model's own gain row at tt.
+     - The fault in CI, with the model figure with and without it in the design notes.
+   * - J3
+     - The crossings had not been run on the boosted, drawn rt_ota and the drawn rt_sampler.
+     - ``make crossings`` on the new tree, every block mended or its miss kept as a row or listed.
+     - Crossings run, and the Crossings document regenerated from it.
+   * - J4
+     - The output noise estimate has 3.6% of margin at tt and grows with temperature, and no row judges it at
+       the hot corners.
+     - Noise at every corner and crossing printed in the crossings table and the datasheet. A design step
+       needs its own work.
+     - Crossings run, and noise bench runs at ss and ff outside CI, in the datasheet.
