@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from rotatingtap import configs, model, ngspice, noise  # noqa: E402
 from rotatingtap.record import RecordError, find_frames, read_record, require_frames  # noqa: E402
 
-GAIN_DECK = ROOT / "benches" / "model_configs.sp"
+GAIN_SECTION = ROOT / "benches" / "model_configs.sp"
 FILTER_DECK = ROOT / "benches" / "filter.sp"
 CELLS = configs.CELLS + ["rt_phases"]
 
@@ -26,8 +26,9 @@ TCLK = 1 / (6 * FS)
 AMPLITUDE = 0.4
 PEAK_V = 0.4
 NON_OVERLAP = 4e-9
-# The filter deck's frame k ends slot 5 phi1 at (9 + 6k) clock periods; one more ends the run.
-REFERENCE_STOP = (9 + 6 * (FRAMES - 1) + 1) * TCLK
+# The filter deck's frame k ends slot 5 phi1 at (9 + 6k) clock periods. The run stops a quarter period after
+# the last frame's edge, which is all that the sample at that edge needs.
+REFERENCE_STOP = (9 + 6 * (FRAMES - 1) + 0.25) * TCLK
 
 
 def fail(message):
@@ -35,16 +36,19 @@ def fail(message):
     sys.exit(1)
 
 
-def measure_gains(header, netlist_path, workdir):
-    log = ngspice.run(configs.fill(GAIN_DECK.read_text(), header, netlist_path), "model_configs", workdir)
-    names = [f"{c}_{q}" for c in configs.READS + configs.DUMPS
-             for q in ("gain", "gain_peak_up", "gain_peak_down", "ocm_mv")]
-    values = noise.parse_figures(log, names)
-    configs.check_common_mode(values, configs.READS + configs.DUMPS)
-    for name in names:
-        if not name.endswith("ocm_mv") and values[name] <= 1:
+def measure_configurations(header, netlist_path, workdir):
+    """The noise bench's configurations with each amplifier's open-loop gain read after its noise."""
+    _, body = configs.NOISE_DECK.read_text().split("\n", 1)
+    title = "* rotatingtap model bench: noise and open-loop gain of both amplifiers in their phase configurations"
+    deck = configs.fill(f"{title}\n{body}", header, netlist_path, GAIN_SECTION.read_text())
+    log = ngspice.run(deck, "model_configs", workdir)
+    gain_names = [f"{c}_{q}" for c in configs.READS + configs.DUMPS
+                  for q in ("gain", "gain_peak_up", "gain_peak_down")]
+    values = noise.parse_figures(log, configs.NOISE_NAMES + gain_names)
+    for name in gain_names:
+        if values[name] <= 1:
             raise ValueError(f"{name} = {values[name]:.4g}, not the gain of an amplifier")
-    return values
+    return configs.read_noise(values), values
 
 
 def reference_deck(header, netlist_path):
@@ -91,9 +95,8 @@ def main():
         fail(message)
 
     try:
-        amplifiers, cgg_buffer, cgg_integrator = configs.measure_noise(header, netlist_path, workdir)
+        (amplifiers, cgg_buffer, cgg_integrator), gains = measure_configurations(header, netlist_path, workdir)
         loads = configs.measure_loads(header, netlist_path, workdir, cgg_buffer, cgg_integrator)
-        gains = measure_gains(header, netlist_path, workdir)
         beta_read = loads.ch / (loads.ch + loads.cin_buffer)
         settle_time = TCLK / 2 - NON_OVERLAP
         read_crossings = [model.crossover(*model.read_gain_table(workdir / f"{c}_gain.dat"), beta_read)

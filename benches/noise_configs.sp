@@ -120,6 +120,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
   let const.vn = onoise_total
   echo "{$name}_noise_v = $&vn"
   destroy all
+{config_gains}
 end
 .endc
 .end

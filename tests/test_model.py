@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rotatingtap import model
+from rotatingtap import configs, model
 
 WEIGHTS = np.array([1, 3, 4, 3, 1]) / 12
 UNIT = 150e-15
@@ -131,3 +131,18 @@ def test_unknown_parameter_stops_the_model(tmp_path):
     parameters.write_text("inverse_gain_bufer 0.01\n")
     with pytest.raises(model.ModelError):
         model.run_model(tmp_path, "bad.dat", 10, 50e3, parameters=parameters)
+
+
+# CONFIGURATION DECKS
+def test_noise_bench_deck_keeps_no_gain_analysis():
+    deck = configs.fill(configs.NOISE_DECK.read_text(), "header.spice", "netlist.spice")
+    assert "{config_gains}" not in deck and "{cmfb_search}" not in deck
+    assert "ac dec" not in deck
+
+
+def test_model_bench_reads_each_gain_after_its_noise():
+    section = (configs.BENCHES / "model_configs.sp").read_text()
+    deck = configs.fill(configs.NOISE_DECK.read_text(), "header.spice", "netlist.spice", section)
+    assert "{cmfb_search}" not in deck
+    assert deck.count(configs.SEARCH_START) == 2
+    assert deck.index("noise v(outp,outn)") < deck.index("ac dec 20 1k 1g") < deck.index("ac lin 2 1k 2k")

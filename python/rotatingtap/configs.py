@@ -14,6 +14,7 @@ SEARCH_END = "* end of the CMFB search"
 READS = [f"read{k}" for k in range(5)]
 DUMPS = [f"dump{k}" for k in range(5)]
 CONFIGS = READS + DUMPS + ["output"]
+NOISE_NAMES = ["cmfb_point_v"] + [f"{c}_{q}" for c in CONFIGS for q in ("noise_v", "ocm_mv", "cgg_f")]
 CELLS = ["rt_ota", "rt_bias", "rt_sampler", "rt_holdbank", "rt_array", "rt_taps"]
 OCM_LIMIT_MV = 10
 
@@ -48,9 +49,10 @@ def cmfb_search(loop_deck=LOOP_DECK):
     return text[start:end + len(SEARCH_END)]
 
 
-def fill(template, header, netlist_path):
-    return (template.replace("{header}", header).replace("{netlist}", str(netlist_path))
-            .replace("{configs}", str(CIRCUIT)).replace("{cmfb_search}", cmfb_search()))
+def fill(template, header, netlist_path, config_gains=""):
+    return (template.replace("{config_gains}", config_gains).replace("{header}", header)
+            .replace("{netlist}", str(netlist_path)).replace("{configs}", str(CIRCUIT))
+            .replace("{cmfb_search}", cmfb_search()))
 
 
 def check_cells(netlist, cells=CELLS):
@@ -98,8 +100,10 @@ def measure_loads(header, netlist_path, workdir, cgg_buffer, cgg_integrator):
 def measure_noise(header, netlist_path, workdir):
     """Output noise of each phase configuration, and the input pair cgg of the first read and dump."""
     log = ngspice.run(fill(NOISE_DECK.read_text(), header, netlist_path), "noise_configs", workdir)
-    names = ["cmfb_point_v"] + [f"{c}_{q}" for c in CONFIGS for q in ("noise_v", "ocm_mv", "cgg_f")]
-    values = noise.parse_figures(log, names)
+    return read_noise(noise.parse_figures(log, NOISE_NAMES))
+
+
+def read_noise(values):
     check_common_mode(values, CONFIGS)
     result = Noise(
         read_v2=tuple(values[f"{c}_noise_v"] ** 2 for c in READS),
