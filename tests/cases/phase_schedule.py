@@ -95,7 +95,7 @@ class Schedule:
 
     @property
     def stop(self):
-        return self.rise(6 * self.frames + 1) + 0.75 * self.period
+        return self.rise(6 * self.frames - 1) + 0.75 * self.period
 
     def columns(self):
         waves = {name: _ramps(intervals, self.vdd) for name, intervals in self.intervals().items()}
