@@ -450,10 +450,10 @@ dumps the tap that en_dump names into the integrator, or resets Cf. Each step is
   each read, and the noise bench's .noise of each read, dump and the output presentation, from a seeded
   generator.
 
-The model bench measures the figures at each corner: the noise bench's deck and capacitors (now one
-phase-configuration circuit that both decks include), and a deck of its own that reads each amplifier's
-open-loop gain at its pins with a probe in series with each input, at zero output and at the 0.4 V peaks
-set by sources in the DC feedback path, and its gain over frequency. The settling share is
+The model bench measures the figures at each corner: the noise bench's deck and capacitors, and a section
+of its own, run in that deck after each configuration's noise, that reads each amplifier's open-loop gain
+at its pins with a probe in series with each input, at zero output and at the 0.4 V peaks set by sources in
+the DC feedback path, and its gain over frequency. The settling share is
 exp(-2 pi fc t) with fc where the magnitude of A times the configuration's feedback factor falls through 1, and t the half
 slot less the 4 ns non-overlap.
 
@@ -923,3 +923,137 @@ rt_ota is now drawn from one-finger units (rt_ota layout, above). The old deck w
 (one-finger rt_ota, KLU), run directly in ngspice at the same time on one thread each, took 690 s and 469 s
 of analysis. In the CI run of e0b9acc the fifteen filter runs took 560 to 770 s each with every core busy,
 where the CI run of d3ea5e8 took 1162 to 1478 s, and 2197 s at the hot crossing.
+
+Model and phases bench cost
+---------------------------
+
+We cut the model and phases benches to what their rows and the model's parameters need. Every run below is
+``signoff sim signoff/rotatingtap.toml BENCH --corner C --samples 0 -j 1`` with its own ``--out`` folder,
+named below, on the 8-core machine while other runs of ours shared it. The runs before the cut are of commit
+fe8e804, those after it of commits 9660fea (model) and 0bf57c1 (phases). CPU seconds are the user and system
+time of the whole command from /usr/bin/time, which includes signoff's extraction of the drawn cells and the
+model bench's Icarus run. The load average moved between about 2 and 9 from run to run, and one Newton
+iteration cost up to 25% more in a loaded run, so the iteration and analysis counts are the steadier
+measure of what was cut.
+
+The model figures come from the model bench on the extracted rt_ota, rt_sampler and rt_array, with the
+schematics of rt_bias, rt_holdbank, rt_taps and rt_phases, as the configuration lists them. At tt before the
+cut (build/model_before_tt) the 14-frame transistor record took 188 s of ngspice analysis out of 306 s, the
+gain deck about 77 s of wall time and the noise deck 36 s.
+
+- The noise deck and the gain deck each ran the clocked copy's transient and, in every read and dump, the
+  CMFB search and an operating point. The bench now runs one deck, the noise bench's, with the gain section
+  of benches/model_configs.sp put in after each configuration's noise. The noise bench's own deck is
+  unchanged. Each search still starts from the last zero-output point, so the noise figures are those of the
+  noise bench.
+- Each AC analysis solves its own operating point, so the op that stood before each AC analysis at the
+  output peaks (20 a run) is gone.
+- The two decks made 166 analyses and the one deck makes 115. Run side by side in plain ngspice on one
+  thread each, on the decks that the tt runs wrote (build/exp/blocks_before and build/exp/blocks_after), the
+  two old decks took 136.5 s of CPU and the new one 87.6 s.
+- The transistor record stops a quarter period after its last frame's edge instead of a whole period.
+- The record keeps its 14 frames. The sequencer's valid needs six fill frames and the fit takes eight
+  outputs, the least that the plan allows, so no frame goes unused. No solver, tolerance or time-step
+  option changed, so no reltol 1e-5 run was needed.
+
+======  ============  ============  ==================  ==================  ============
+corner  CPU before    CPU after     record iterations   record iterations   analyses of
+        (s)           (s)           before              after               block decks
+======  ============  ============  ==================  ==================  ============
+tt      306.1         334.6         173,885             172,876             166 / 115
+ss      519.7         456.5         175,803             174,738             166 / 115
+ff      500.6         439.0         169,203             168,183             166 / 115
+======  ============  ============  ==================  ==================  ============
+
+The tt run after the cut (build/model_after_tt) ran at a load average of 8 to 9, against 2 to 5 for the run
+before it, and its record alone took 233.6 s of analysis against 187.8 s for 0.6% fewer iterations. The ss
+and ff runs before the cut ran in a clean worktree of fe8e804 (build/base_tree/build/model_before_ss and
+model_before_ff), those after it as build/model_after_ss and build/model_after_ff.
+
+Every figure that the bench prints is the same before and after at tt and ff to its last digit. At ss
+buffer_gain read 3537.96 against 3537.93 and integrator_gain 3691.79 against 3691.76, where the searches
+end a few microvolts apart. All else is equal.
+
+======  ==============  ==============  ==================  ===================
+corner  model_gain_db   gain_error_db   transistor_gain_db  integrator
+                                                            crossover (MHz)
+======  ==============  ==============  ==================  ===================
+tt      -0.504925       0.007443        -0.497482           21.825
+ss      -0.507937       0.021969        -0.485968           17.283
+ff      -0.505216       0.000043        -0.505173           27.131
+======  ==============  ==============  ==================  ===================
+
+The phases bench ran before the cut as build/phases_before_tt, build/phases_before_ss and, in the clean
+worktree, build/base_tree/build/phases_before_ff, and after it as build/phases_after_tt, _ss and _ff.
+
+- The gaps and leads repeat from frame to frame. Split into its six frames, the tt record before the cut
+  gives gap_rise from 3.8505 to 3.8511 ns and lead_phi1 from 1.0836 to 1.0838 ns, and the ss record
+  likewise within 1 ps. The deck holds lp at 0, so there is no mode change to reach.
+- The post reads every control and fails on one that never switches. Each of the six samp_top gates switches
+  once in six frames, samp_top0 last, in slot 5 of the sixth frame, so the run keeps its six frames. It now
+  stops in the middle of the phi2 after that slot, at 39.25 clock periods instead of 40.25, which leaves
+  every figure of the tt record unchanged to 0.1 ps.
+- In the tt record, 81% of the accepted timepoints lie at the edges in steps under 0.1 ns, and 16% in the
+  quiet stretches at the 1 ns TMAX. TMAX is now 5 ns, and TSTEP stays at 0.02 ns.
+- A run of one frame would give the same gaps and leads in about a quarter of the clock periods, but it
+  would leave five of the six sampling gates unread, so it was not taken.
+
+The TMAX change was checked by plain ngspice runs of the tt run.sp on one thread each, beside other runs
+(build/exp): the deck as it was at reltol 1e-5, and the cut deck with TMAX 5 ns and 2 ns at reltol 1e-4.
+Figures are in ns, read with more digits than the post prints.
+
+=====================  ==============  ==============  ==============  ==============
+figure                 1 ns, 1e-4      1 ns, 1e-5      5 ns, 1e-4      2 ns, 1e-4
+=====================  ==============  ==============  ==============  ==============
+stop (clock periods)   40.25           40.25           39.25           39.25
+accepted timepoints    35,391          69,380          30,124          31,738
+analysis time (s)      209.1           419.4           198.1           207.8
+gap_rise               3.8505          3.8512          3.8504          3.8504
+gap_fall               3.8766          3.8776          3.8766          3.8767
+lead_phi1              1.0836          1.0836          1.0836          1.0836
+lead_phi2              1.1660          1.1659          1.1660          1.1659
+bus_gap                5.8127          5.8216          5.8135          5.8134
+=====================  ==============  ==============  ==============  ==============
+
+The 5 ns deck lies within 1 ps of the reltol 1e-5 run in every gap and lead and 8 ps in the bus gap, as
+close as the 1 ns deck. Up to 39.25 periods it took 30,123 accepted timepoints against 34,495 for the 1 ns
+deck, 13% fewer. Over whole runs the iterations fell by 7 to 8%, and the CPU seconds moved within the spread of the
+machine's load.
+
+======  ============  ============  ============  ============  ==============  ==============
+corner  CPU before    CPU after     iterations    iterations    gap_ns before   lead_ns before
+        (s)           (s)           before        after         / after         / after
+======  ============  ============  ============  ============  ==============  ==============
+tt      217.0         216.6         157,312       145,065       3.85 / 3.85     1.084 / 1.084
+ss      213.1         214.1         164,454       152,502       5.567 / 5.567   1.611 / 1.610
+ff      229.8         201.5         155,904       143,120       3.171 / 3.171   0.8799 / 0.8799
+======  ============  ============  ============  ============  ==============  ==============
+
+Most of a phases run is matrix load (146 of 209 s of analysis at tt before the cut). We did not try lighter
+loads, because the deck keeps the switch cells themselves as loads on purpose.
+
+Planted model fault
+-------------------
+
+The fault ``integrator_mirror_narrow`` draws the four mirror units of rt_bias that sink the integrator's
+bias ib2 2 um wide instead of 20 um, a slip in a cell that is still a schematic. Its entry in
+signoff/rotatingtap.toml expects model_gain to fail, whose row stands at tt only, so the fault costs one
+model run. We checked it with ``signoff sim signoff/rotatingtap.toml model --corner tt --samples 0 -j 1`` in a
+scratch worktree of commit 0bf57c1 with the patch applied and ``make all`` run there (build/fault_tree, run
+build/model_fault_b_tt), against build/model_after_tt without it.
+
+========================  ==============  ==============
+figure                    without         with
+========================  ==============  ==============
+integrator_gain           4230.78         1652.49
+integrator_crossover_mhz  21.825          2.680
+integrator_residual       1.885e-05       0.2629
+model_gain_db             -0.504925       -3.159075
+transistor_gain_db        -0.497482       -1.327349
+gain_error_db             0.007443        1.831725
+========================  ==============  ==============
+
+model_gain_db leaves the specification's -0.75 to -0.25 dB by 2.4 dB, and model_agreement fails with it.
+A first slip, the integrator's three switched mirror units gated by lp instead of fast, read -0.785 dB on
+fe8e804 (crossover 6.933 MHz, settling share 0.0316, transistors -0.501 dB). That is only 0.035 dB outside
+the window, so it was not taken.
