@@ -944,8 +944,9 @@ gain deck about 77 s of wall time and the noise deck 36 s.
 - The noise deck and the gain deck each ran the clocked copy's transient and, in every read and dump, the
   CMFB search and an operating point. The bench now runs one deck, the noise bench's, with the gain section
   of benches/model_configs.sp put in after each configuration's noise. The noise bench's own deck is
-  unchanged. Each search still starts from the last zero-output point, so the noise figures are those of the
-  noise bench.
+  unchanged, and the noise bench printed the same figures before and after at tt (out_uvrms 289.22,
+  build/noise_before_tt in the scratch worktree of fe8e804 and build/noise_after_tt). Each search still starts from the last
+  zero-output point, so the noise figures are those of the noise bench.
 - Each AC analysis solves its own operating point, so the op that stood before each AC analysis at the
   output peaks (20 a run) is gone.
 - The two decks made 166 analyses and the one deck makes 115. Run side by side in plain ngspice on one
@@ -967,8 +968,9 @@ ff      500.6         439.0         169,203             168,183             166 
 
 The tt run after the cut (build/model_after_tt) ran at a load average of 8 to 9, against 2 to 5 for the run
 before it, and its record alone took 233.6 s of analysis against 187.8 s for 0.6% fewer iterations. The ss
-and ff runs before the cut ran in a clean worktree of fe8e804 (build/base_tree/build/model_before_ss and
-model_before_ff), those after it as build/model_after_ss and build/model_after_ff.
+and ff runs before the cut ran in a scratch worktree of fe8e804, and their folders now stand as
+build/model_before_ss and build/model_before_ff. Those after it are build/model_after_ss and
+build/model_after_ff.
 
 Every figure that the bench prints is the same before and after at tt and ff to its last digit. At ss
 buffer_gain read 3537.96 against 3537.93 and integrator_gain 3691.79 against 3691.76, where the searches
@@ -983,8 +985,8 @@ ss      -0.507937       0.021969        -0.485968           17.283
 ff      -0.505216       0.000043        -0.505173           27.131
 ======  ==============  ==============  ==================  ===================
 
-The phases bench ran before the cut as build/phases_before_tt, build/phases_before_ss and, in the clean
-worktree, build/base_tree/build/phases_before_ff, and after it as build/phases_after_tt, _ss and _ff.
+The phases bench ran before the cut as build/phases_before_tt, build/phases_before_ss and, in the scratch
+worktree of fe8e804, build/phases_before_ff, and after it as build/phases_after_tt, _ss and _ff.
 
 - The gaps and leads repeat from frame to frame. Split into its six frames, the tt record before the cut
   gives gap_rise from 3.8505 to 3.8511 ns and lead_phi1 from 1.0836 to 1.0838 ns, and the ss record
@@ -1039,8 +1041,8 @@ The fault ``integrator_mirror_narrow`` draws the four mirror units of rt_bias th
 bias ib2 2 um wide instead of 20 um, a slip in a cell that is still a schematic. Its entry in
 signoff/rotatingtap.toml expects model_gain to fail, whose row stands at tt only, so the fault costs one
 model run. We checked it with ``signoff sim signoff/rotatingtap.toml model --corner tt --samples 0 -j 1`` in a
-scratch worktree of commit 0bf57c1 with the patch applied and ``make all`` run there (build/fault_tree, run
-build/model_fault_b_tt), against build/model_after_tt without it.
+scratch worktree of commit 0bf57c1 with the patch applied and ``make all`` run there (its run folder now
+stands as build/model_fault_tt), against build/model_after_tt without it.
 
 ========================  ==============  ==============
 figure                    without         with
@@ -1057,3 +1059,7 @@ model_gain_db leaves the specification's -0.75 to -0.25 dB by 2.4 dB, and model_
 A first slip, the integrator's three switched mirror units gated by lp instead of fast, read -0.785 dB on
 fe8e804 (crossover 6.933 MHz, settling share 0.0316, transistors -0.501 dB). That is only 0.035 dB outside
 the window, so it was not taken.
+
+We did not get signoff's own verdict on the fault. ``signoff run signoff/rotatingtap.toml --only faults -j
+1`` made the loop fault's runs at its six corner and mode points and then began a clean run of every row,
+the filter runs among them, before it reached this fault, so we stopped it there.
