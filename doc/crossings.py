@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from rotatingtap.crossings import CrossingError, read_configuration, write_document  # noqa: E402
+from rotatingtap.crossings import CrossingError, drawn_cells, read_configuration, write_document  # noqa: E402
 
 
 def main():
@@ -23,7 +23,8 @@ def main():
     arguments = parser.parse_args()
     try:
         rows, corners = read_configuration(ROOT / arguments.config, ROOT)
-        text = write_document(rows, corners, ROOT / arguments.runs, arguments.config)
+        drawn = drawn_cells(ROOT / arguments.config, ROOT)
+        text = write_document(rows, corners, ROOT / arguments.runs, arguments.config, drawn)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

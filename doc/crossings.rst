@@ -53,13 +53,13 @@ crossings`` makes every run and then this document with ``doc/crossings.py``, an
 - short benches: ``signoff sim crossings/rotatingtap_crossings.toml switch loop startup phases noise --corner
   NAME --at vdd=V --at temp=T``, with the crossing's own supply and temperature, which runs the loop bench at
   lp = 0 and 1;
-- filter: ``signoff sim crossings/rotatingtap_crossings.toml filter --corner NAME --samples 0 --at lp=0 --at
-  vdd=V --at temp=T`` (or ``lp=1``), and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common
-  mode.
+- filter: ``signoff sim crossings/rotatingtap_crossings.toml filter --corner NAME --samples 0 --at record=0
+  --at lp=0 --at vdd=V --at temp=T`` (or ``lp=1``), the full record in both modes, and with ``--at
+  vicm_offset=-0.05`` or ``0.05`` for the input common mode.
 
-Every figure here comes from the netlists that signoff labels schematic: each block from its schematic, with
-junction areas and estimated wire loads, and rt_array from its extraction, since the sign-off configuration
-gives it a layout.
+Every figure here comes from the netlists that signoff labels schematic, since some blocks are still
+schematics: rt_array, rt_ota, rt_sampler from their extractions, since the sign-off configuration gives them a
+layout, and every other block from its schematic, with junction areas and estimated wire loads.
 
 A cell reads "not run" where that run has not been made, and "no value" where the run gave no figure for the
 row. A figure marked "miss" fails a row that holds at every corner. Limits marked typical bind at the typical
@@ -83,190 +83,244 @@ Results
      - project limit
    * - filter
      - ``filter.atten_db`` (dB), lp = 0
-     - 77.2365
-     - 72.5279
-     - 73.0231
-     - 75.1513
-     - 74.5238
+     - 70.0199
+     - 75.2935
+     - 67.8778
+     - 75.6651
+     - 67.8801
      - at least 40; stretch at least 50 (typical)
      - none
    * - filter
      - ``filter.atten_db`` (dB), lp = 1
-     - 77.1324
-     - 72.4406
-     - 73.2172
-     - 74.2932
-     - 74.5343
+     - 74.8751
+     - 82.9151
+     - 71.598
+     - 82.6992
+     - 73.7265
      - at least 40
      - none
    * - filter
      - ``filter.fir_error_db`` (dB), lp = 0
-     - -38.8758
-     - -32.8112
-     - -35.3082
-     - -36.2191
-     - -36.5
+     - -57.5331
+     - -61.0572
+     - -58.0173
+     - -68.2246
+     - -56.3348
      - at most -30
-     - none
+     - at most -40
    * - filter
      - ``filter.gain_db`` (dB), lp = 0
-     - -0.602693
-     - -0.704266
-     - -0.653558
-     - -0.638566
-     - -0.634195
+     - -0.492183
+     - -0.510545
+     - -0.493313
+     - -0.501143
+     - -0.490525
      - -0.75 to -0.25
-     - none
+     - -0.6 to -0.4
    * - filter
      - ``filter.power_mw`` (mW), lp = 0
-     - 0.732744
-     - 1.1852
-     - 0.844597
-     - 0.710855
-     - 1.18554
+     - 0.795209
+     - 1.2092
+     - 0.88613
+     - 0.79807
+     - 1.17791
      - at most 4 (typical)
      - none
    * - filter
      - ``filter.power_mw`` (mW), lp = 1
-     - 0.234077
-     - 0.376551
-     - 0.260922
-     - 0.221063
-     - 0.390024
+     - 0.249861
+     - 0.372947
+     - 0.268976
+     - 0.246586
+     - 0.37278
      - at most 1.1 (typical)
      - none
    * - filter
      - ``filter.thd_db`` (dBc), lp = 0
-     - -92.7143
-     - -65.0476
-     - -71.3688
-     - -83.074
-     - -83.0355
+     - -84.8194
+     - -79.3315
+     - -86.4223
+     - -94.8763
+     - -89.4138
      - at most -60; stretch at most -70
      - at most -60; stretch at most -70
    * - loop
+     - ``loop.booster_pm_deg`` (deg), lp = 0
+     - 87.4262
+     - 89.0883
+     - 88.9886
+     - 87.5984
+     - 88.5537
+     - none
+     - at least 60
+   * - loop
+     - ``loop.booster_pm_deg`` (deg), lp = 1
+     - 86.7067
+     - 87.0422
+     - 87.5061
+     - 86.7603
+     - 86.8064
+     - none
+     - at least 60
+   * - loop
      - ``loop.buffer_cm_pm_deg`` (deg), lp = 0
-     - 64.7766
-     - 68.8482
-     - 65.3647
-     - 72.155
-     - 67.1704
+     - 69.2183
+     - 71.822
+     - 69.6577
+     - 77.1565
+     - 71.1188
      - at least 45
      - none
    * - loop
      - ``loop.buffer_cm_pm_deg`` (deg), lp = 1
-     - 67.718
-     - 71.7745
-     - 67.145
-     - 67.359
-     - 69.5454
+     - 73.2015
+     - 77.5661
+     - 72.9236
+     - 72.0211
+     - 76.1317
      - at least 45
      - none
    * - loop
      - ``loop.buffer_pm_deg`` (deg), lp = 0
-     - 80.5118
-     - 80.1446
-     - 80.4223
-     - 79.1764
-     - 81.8095
+     - 79.3421
+     - 79.2278
+     - 78.9543
+     - 77.3125
+     - 80.9049
      - at least 60
      - none
    * - loop
      - ``loop.buffer_pm_deg`` (deg), lp = 1
-     - 79.404
-     - 81.0046
-     - 80.6931
-     - 79.7401
-     - 81.2311
+     - 79.3933
+     - 80.9927
+     - 80.2127
+     - 79.145
+     - 81.3272
      - at least 60
      - none
    * - loop
      - ``loop.cascode_room_mv`` (mV)
-     - 286.494
-     - 52.096
-     - 78.0508
-     - 164.104
-     - 184.723
+     - 289.926
+     - 54.8039
+     - 72.0093
+     - 158.249
+     - 202.581
      - none
      - at least 50
    * - loop
      - ``loop.integrator_cm_pm_deg`` (deg), lp = 0
-     - 84.8579
-     - 83.8776
-     - 82.4266
-     - 79.4473
-     - 84.6829
+     - 85.646
+     - 85.6149
+     - 83.6477
+     - 81.1604
+     - 86.0105
      - at least 45
      - none
    * - loop
      - ``loop.integrator_cm_pm_deg`` (deg), lp = 1
-     - 86.7969
-     - 86.3058
-     - 86.184
-     - 85.6017
-     - 86.496
+     - 86.2575
+     - 86.5895
+     - 86.1103
+     - 84.9302
+     - 85.9001
      - at least 45
      - none
    * - loop
      - ``loop.integrator_pm_deg`` (deg), lp = 0
-     - 87.0131
-     - 86.9411
-     - 87.3251
-     - 86.6969
-     - 87.4744
+     - 85.5783
+     - 85.4727
+     - 85.7814
+     - 85.159
+     - 85.7972
      - at least 60
      - none
    * - loop
      - ``loop.integrator_pm_deg`` (deg), lp = 1
-     - 86.6052
-     - 86.8413
-     - 87.0345
-     - 86.4814
-     - 87.2074
+     - 85.0692
+     - 85.0831
+     - 85.1953
+     - 85.0217
+     - 85.0922
      - at least 60
      - none
    * - loop
-     - ``loop.tail_room_mv`` (mV)
-     - 645.067
-     - 633.611
-     - 530.274
-     - 378.288
-     - 928.276
+     - ``loop.ota_gain_db`` (dB)
+     - 73.5373
+     - 67.6162
+     - 70.5295
+     - 72.4442
+     - 71.3317
+     - none
+     - at least 66; stretch at least 70
+   * - loop
+     - ``loop.ota_gain_db`` (dB), lp = 0
+     - 73.5373
+     - 67.6162
+     - 70.5295
+     - 72.4442
+     - 71.3317
+     - none
+     - at least 66; stretch at least 70
+   * - loop
+     - ``loop.ota_gain_peak_db`` (dB)
+     - 73.3927
+     - 61.9328
+     - 67.105
+     - 71.8736
+     - 70.4463
+     - none
+     - at least 60; stretch at least 64
+   * - loop
+     - ``loop.ota_gain_peak_db`` (dB), lp = 0
+     - 73.3927
+     - 61.9328
+     - 67.105
+     - 71.8736
+     - 70.4463
+     - none
+     - at least 60; stretch at least 64
+   * - loop
+     - ``loop.tail_room_mv`` (mV), lp = 0
+     - 630.582
+     - 637.71
+     - 525.967
+     - 358.937
+     - 936.775
      - none
      - at least 100
    * - noise
      - ``noise.out_uvrms`` (uVrms)
-     - 220.61
-     - 328.46
-     - 298.87
-     - 245.43
-     - 296.22
+     - 234.61
+     - 352.72
+     - 318.12
+     - 259.33
+     - 321.52
      - at most 300 (typical)
      - none
    * - phases
      - ``phases.gap_ns`` (ns)
-     - 3.242
-     - 4.628
-     - 5.788
-     - 5.709
-     - 3.233
+     - 3.165
+     - 4.533
+     - 5.653
+     - 5.567
+     - 3.172
      - none
      - at least 2
    * - phases
      - ``phases.lead_ns`` (ns)
-     - 0.8384
-     - 1.224
-     - 1.481
-     - 1.536
-     - 0.8454
+     - 0.8888
+     - 1.271
+     - 1.563
+     - 1.61
+     - 0.8799
      - none
      - at least 0.5
    * - startup
      - ``startup.startup_us`` (us)
-     - 7.29113
+     - 7.29798
      - 7.24689
      - 7.21579
-     - 8.47008
+     - 8.47234
      - 5.90915
      - at most 20
      - none
@@ -294,42 +348,42 @@ Results
      - project limit
    * - filter
      - ``filter.atten_db`` (dB), lp = 0
-     - 72.4558
-     - 72.6347
-     - 72.9856
-     - 73.0452
+     - 75.3102
+     - 75.2899
+     - 67.9266
+     - 67.8393
      - at least 40; stretch at least 50 (typical)
      - none
    * - filter
      - ``filter.fir_error_db`` (dB), lp = 0
-     - -32.8429
-     - -32.7741
-     - -35.3269
-     - -35.2869
+     - -61.1589
+     - -60.9441
+     - -58.0369
+     - -57.976
      - at most -30
-     - none
+     - at most -40
    * - filter
      - ``filter.gain_db`` (dB), lp = 0
-     - -0.703524
-     - -0.705139
-     - -0.653234
-     - -0.653927
+     - -0.510464
+     - -0.510636
+     - -0.493301
+     - -0.493312
      - -0.75 to -0.25
-     - none
+     - -0.6 to -0.4
    * - filter
      - ``filter.power_mw`` (mW), lp = 0
-     - 1.18434
-     - 1.18605
-     - 0.843829
-     - 0.845355
+     - 1.20892
+     - 1.2095
+     - 0.885849
+     - 0.886401
      - at most 4 (typical)
      - none
    * - filter
      - ``filter.thd_db`` (dBc), lp = 0
-     - -64.9871
-     - -65.0958
-     - -71.1756
-     - -71.5596
+     - -79.3207
+     - -79.2804
+     - -86.1054
+     - -86.9627
      - at most -60; stretch at most -70
      - at most -60; stretch at most -70
 
@@ -340,4 +394,6 @@ No figure that was run misses a row that holds at every corner.
 
 These figures are past a limit that binds at the typical corner alone:
 
-- ``noise.out_uvrms`` is 328.46 uVrms at ff_hot_low_supply, against at most 300 (typical).
+- ``noise.out_uvrms`` is 352.72 uVrms at ff_hot_low_supply, against at most 300 (typical).
+- ``noise.out_uvrms`` is 318.12 uVrms at ss_hot_low_supply, against at most 300 (typical).
+- ``noise.out_uvrms`` is 321.52 uVrms at ff_high_passives, against at most 300 (typical).

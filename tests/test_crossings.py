@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from rotatingtap.crossings import (NO_VALUE, NOT_RUN, CrossingError, lines_of, read_configuration,
-                                   write_document)
+from rotatingtap.crossings import (NO_VALUE, NOT_RUN, CrossingError, drawn_cells, lines_of,
+                                   read_configuration, write_document)
 
 LIMITS = """
 kind = "models"
@@ -49,6 +49,14 @@ max = 0.15
 
 PROJECT = """
 include = "signoff/demo.limits.toml"
+
+[[cell]]
+name = "rt_ota"
+layout = "build/gds/rt_ota.gds"
+
+[[cell]]
+name = "rt_array"
+layout = "build/gds/rt_array.gds"
 
 [[spec]]
 name = "gap"
@@ -97,7 +105,8 @@ def values(folder, entries):
 
 def document(project):
     rows, corners = read_configuration(project / "crossings" / "demo.toml", project)
-    return write_document(rows, corners, project / "runs", "crossings/demo.toml")
+    drawn = drawn_cells(project / "crossings" / "demo.toml", project)
+    return write_document(rows, corners, project / "runs", "crossings/demo.toml", drawn)
 
 
 def table_row(text, figure):
@@ -138,7 +147,7 @@ def test_values_land_in_their_mode_and_corner(project, fast, slow):
     assert table_row(text, "``loop.buffer_pm_deg`` (deg), lp = 0")[2:4] == [NOT_RUN, fast]
     assert table_row(text, "``loop.buffer_pm_deg`` (deg), lp = 1")[2:4] == [NOT_RUN, slow]
     assert table_row(text, "``phases.gap_ns``")[2:4] == [NOT_RUN, "3.2"]
-    assert "rt_array from its extraction" in text
+    assert "rt_array, rt_ota from their extractions" in text
 
 
 def test_filter_mode_from_its_folder(project):

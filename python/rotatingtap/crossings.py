@@ -217,7 +217,13 @@ def _figure(line):
     return name + ("" if line.mode is None else f", lp = {line.mode}")
 
 
-def write_document(rows, corners, runs, config_name):
+def drawn_cells(path, root):
+    """Cells that a configuration in the include chain gives a layout, so that signoff simulates their extraction."""
+    return sorted({cell["name"] for _, data in _load(path, Path(root), set())
+                   for cell in data.get("cell", []) if cell.get("layout")})
+
+
+def write_document(rows, corners, runs, config_name, drawn=()):
     runs = Path(runs)
     lines = lines_of(rows)
     netlists, misses, beyond = set(), [], []
@@ -251,7 +257,7 @@ def write_document(rows, corners, runs, config_name):
                 entries.append(take(line, runs / folder / corner.name, where))
         common_mode.append(entries + [limits(line, True), limits(line, False)])
 
-    return _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_name)
+    return _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_name, drawn)
 
 
 def _paragraph(text):
@@ -268,7 +274,7 @@ def _listed(entries):
     return out + [""]
 
 
-def _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_name):
+def _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_name, drawn):
     out = ["Crossings", "=========", ""]
     out += _paragraph(
         "The crossings are corners that the specification's supply and temperature ranges allow and that "
@@ -296,10 +302,14 @@ def _compose(corners, hot, body, common_mode, misses, beyond, netlists, config_n
         "(or ``lp=1``), the full record in both modes, and with ``--at vicm_offset=-0.05`` or ``0.05`` for the input common mode.", 110,
         subsequent_indent="  ", break_on_hyphens=False)
     out.append("")
-    if netlists == {"schematic"}:
-        out += _paragraph("Every figure here comes from the netlists that signoff labels schematic: each block "
-                          "from its schematic, with junction areas and estimated wire loads, and rt_array from "
-                          "its extraction, since the sign-off configuration gives it a layout.")
+    if netlists == {"schematic"} and drawn:
+        out += _paragraph("Every figure here comes from the netlists that signoff labels schematic, since some "
+                          f"blocks are still schematics: {', '.join(drawn)} from their extractions, since the "
+                          "sign-off configuration gives them a layout, and every other block from its schematic, "
+                          "with junction areas and estimated wire loads.")
+    elif netlists == {"schematic"}:
+        out += _paragraph("Every figure here comes from the schematics, with junction areas and estimated wire "
+                          "loads.")
     elif netlists:
         out += _paragraph(f"The figures come from these netlists: {', '.join(sorted(netlists))}.")
     out += _paragraph(
