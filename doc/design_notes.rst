@@ -1230,3 +1230,27 @@ the window, so it was not taken.
 We did not get signoff's own verdict on the fault. ``signoff run signoff/rotatingtap.toml --only faults -j
 1`` made the loop fault's runs at its six corner and mode points and then began a clean run of every row,
 the filter runs among them, before it reached this fault, so we stopped it there.
+
+Crossings on the drawn amplifier
+--------------------------------
+
+``make crossings`` had last run on the unboosted schematic amplifier. We ran it again on the boosted, drawn
+rt_ota and the drawn rt_sampler, three simulations at a time, in a clone of its own: the fourteen filter runs
+(``make -j3 crossings-filter``, full record) on commit 31aa405, and the short benches (``make -j3
+crossings-short``) on commit 69c80f3, which carries the cut loop, model and phases benches. Between the two
+commits the filter deck changed only in the short record's tolerance, which record 0 does not use, and no cell
+changed. The figures come from the extractions of rt_array, rt_ota and rt_sampler and the schematics of the
+other blocks.
+
+- Every row that holds at every corner is met at every crossing. The least margins are THD at -79.3 dBc and
+  the cascode room at 54.8 mV, both at ff, 105 C, 1.62 V, and fir_error at -56.3 dB at ff, 105 C, 1.98 V.
+- The fast-mode filter with the input common mode 50 mV off at either end keeps its gain within 0.001 dB and
+  its THD within 0.9 dB of the centred input at both hot low-supply crossings.
+- The output noise estimate lies over the 300 uVrms that the specification sets at tt at three hot
+  crossings: 352.7 uVrms at ff, 105 C, 1.62 V, 318.1 at ss, 105 C, 1.62 V and 321.5 at ff, 105 C, 1.98 V.
+  The noise bench at the sign-off corners gives 240.9 uVrms at ss and 346.5 at ff (``signoff sim
+  signoff/rotatingtap.toml noise --corner C --samples 0`` on commit b31010c), against 289.2 at tt. The kT/C
+  terms and the amplifiers' thermal noise grow with temperature, and no limit stands there, so no row was
+  added. Lowering the hot-corner noise is a design step of its own.
+- The open-loop gain stretch rows (70 and 64 dB) are missed at ff, 105 C, 1.62 V (67.6 and 61.9 dB), as in
+  CI, and gate nothing.
