@@ -1245,7 +1245,7 @@ other blocks.
 - Every row that holds at every corner is met at every crossing. The least margins are THD at -79.3 dBc and
   the cascode room at 54.8 mV, both at ff, 105 C, 1.62 V, and fir_error at -56.3 dB at ff, 105 C, 1.98 V.
 - The fast-mode filter with the input common mode 50 mV off at either end keeps its gain within 0.001 dB and
-  its THD within 0.9 dB of the centred input at both hot low-supply crossings.
+  its THD within 0.6 dB of the centred input at both hot low-supply crossings.
 - The output noise estimate lies over the 300 uVrms that the specification sets at tt at three hot
   crossings: 352.7 uVrms at ff, 105 C, 1.62 V, 318.1 at ss, 105 C, 1.62 V and 321.5 at ff, 105 C, 1.98 V.
   The noise bench at the sign-off corners gives 240.9 uVrms at ss and 346.5 at ff (``signoff sim
