@@ -15,7 +15,7 @@ Each figure says where it comes from:
 - model: rt_filter_model, the real-number SystemVerilog model in Icarus, with the block figures of a corner.
 
 Unless a table names another run, its figures are from ``bash .ci/run`` in a fresh clone of commit
-e0b9acc beside the shared folder, with an empty HOME.
+e944a7b beside the shared folder, with an empty HOME.
 
 Operation
 ---------
@@ -96,7 +96,7 @@ Timing
 Electrical characteristics
 --------------------------
 
-.. list-table:: Filter bench, extracted blocks, CI run
+.. list-table:: Filter bench, extracted blocks, CI run of e944a7b
    :header-rows: 1
 
    * - figure
@@ -115,46 +115,46 @@ Electrical characteristics
      - -0.485
      - -0.505
      - -0.506
-     - -0.500
+     - -0.499
      - -0.509
      - -0.511
-     - -0.501 to -0.494
+     - -0.503 to -0.493
    * - attenuation at fs/3
      - dB
      - 72.1
      - 66.8
      - 77.9
-     - 78.4
-     - 70.0
-     - 85.2
+     - 78.1
+     - 71.4
+     - 85.5
      - 75.3
-     - 66.2 to 81.8
+     - 66.0 to 81.8
    * - THD at fs/20, 0.8 Vppd
      - dBc
      - -92.7
      - -81.5
      - -107.6
-     - -94.8
-     - -81.7
-     - -115.1
+     - -94.8 (outside CI)
+     - not in CI
+     - not in CI
      - -79.3
-     - -91.0 to -76.9
+     - not in CI
    * - error against the ideal response
      - dB
      - -62.3
      - -53.3
      - -69.3
-     - -70.5
-     - -66.2
-     - -64.1
+     - -70.5 (outside CI)
+     - not in CI
+     - not in CI
      - -61.1
-     - -68.2 to -59.5
+     - not in CI
    * - supply power
      - mW
      - 0.971
      - 0.587
      - 1.576
-     - 0.300
+     - 0.301
      - 0.181
      - 0.495
      - 1.209
@@ -164,46 +164,56 @@ Electrical characteristics
      - 0.0098
      - 0.0086
      - 0.0111
-     - 0.0086
-     - 0.0070
-     - 0.0082
+     - 0.0306
+     - -0.1286
+     - 0.0094
      - 0.0112
-     - -17.8406 to 16.7021
+     - -17.78 to 16.85
    * - fs/3 input folded to DC
      - dBc
      - -92.0
      - -78.5
      - -104.3
-     - -101.0
-     - -84.3
-     - -121.1
+     - -82.5
+     - -69.2
+     - -102.0
      - -88.8
-     - -105.0 to -87.6
+     - -82.1 to -63.0
    * - fs/3 input folded to fs/6
      - dBc
      - -101.3
      - -96.7
      - -103.8
-     - -104.7
-     - -100.8
-     - -116.4
+     - -100.5
+     - -84.3
+     - -105.3
      - -99.7
-     - -96.4 to -77.6
+     - -113.5 to -77.5
    * - buffer output in slot 5 phi1
      - mV
      - 0.0135
      - 3.5084
      - 0.0088
-     - 0.0161
-     - 2.1087
-     - 0.0039
+     - 0.0580
+     - 2.3662
+     - 0.0068
      - 0.0293
-     - 0.0196 to 1.0501
+     - 0.062 to 1.455
 
 Corners: tt is 1.8 V, 27 C; ss is 1.62 V, -40 C with high resistors and capacitors; ff is 1.98 V, 105 C
 with low resistors and capacitors. Fast mode runs at fs = 1 MS/s, low-power mode (lp) at 250 kS/s. The
 last column spans the eight fixed-seed mismatch samples, in which the kit varies every transistor and every
 unit capacitor of the extracted array.
+
+The lp columns and the mismatch samples come from the filter bench's short record (22 frames at reltol
+1e-3), which gives the gain, attenuation, power, offset, fold tones and buffer residual but no THD and no
+error against the ideal response. THD over the mismatch samples and in lp at ss and ff is no longer measured
+in CI. The tt lp THD and error are from a full-record run outside CI on the tree of b31010c (design notes,
+Short filter record). The short record fits its offset to six fs/20 outputs, and the offsets of the six hold
+pairs, which differ by tens of microvolts in a mismatch sample, move that fit by up to about 0.3 mV. Its DC fold
+figures therefore read -63.0 to -82.1 dBc over the mismatch samples, where the full records of the CI run of
+e0b9acc read -87.6 to -105.0 dBc over the same samples, and -69.2 dBc at ss in lp, where the full record read
+-84.3 dBc. The fs/6 fold does not depend on the offset.
 
 Hold-bank mismatch
 ------------------
@@ -212,7 +222,7 @@ An fs/3 input folds to DC and to fs/6 through mismatch between the six hold pair
 in rotation. The filter bench measures both tones in the fs/3 record of every run, relative to the fs/3
 input. The eight mismatch samples give:
 
-.. list-table:: Mismatch samples at tt, fast mode, extracted blocks, CI run
+.. list-table:: Mismatch samples at tt, fast mode, extracted blocks, short record, CI run of e944a7b
    :header-rows: 1
 
    * - sample
@@ -221,48 +231,48 @@ input. The eight mismatch samples give:
      - fs/3 folded to fs/6 (dBc)
      - attenuation at fs/3 (dB)
    * - 1
-     - 8.73
-     - -96.1
-     - -96.4
+     - 8.68
+     - -82.1
+     - -113.5
      - 72.8
    * - 2
-     - 16.70
-     - -95.2
-     - -82.0
-     - 66.2
+     - 16.85
+     - -67.6
+     - -87.9
+     - 66.0
    * - 3
-     - -4.15
-     - -92.2
-     - -80.9
-     - 74.7
+     - -4.02
+     - -67.2
+     - -79.2
+     - 76.1
    * - 4
-     - 10.16
-     - -105.0
-     - -77.6
-     - 78.7
+     - 9.90
+     - -64.1
+     - -78.3
+     - 77.0
    * - 5
-     - -8.69
-     - -91.5
-     - -92.3
-     - 79.7
+     - -8.66
+     - -78.0
+     - -86.0
+     - 78.8
    * - 6
-     - -13.79
-     - -90.8
-     - -79.1
+     - -13.51
+     - -63.0
+     - -77.5
      - 68.4
    * - 7
-     - -17.84
-     - -91.0
-     - -79.6
+     - -17.78
+     - -73.9
+     - -78.4
      - 81.8
    * - 8
-     - 10.93
-     - -87.6
-     - -93.9
-     - 74.0
+     - 10.87
+     - -77.7
+     - -91.2
+     - 74.6
 
-The offsets are untrimmed differential output offsets of the fs/20 record. Eight fixed-seed samples show
-their spread, not a yield.
+The offsets are untrimmed differential output offsets, fitted to the six fs/20 outputs of the short record.
+Eight fixed-seed samples show their spread, not a yield.
 
 Amplifier
 ---------
@@ -321,7 +331,7 @@ CMFB control voltage.
      - 89.1 deg
 
 The gain rows hold fast mode, where the amplifiers carry their full current. In low-power mode the bias
-is a quarter, and the least gain is 66.2 dB at ss. At the crossing the NMOS cascodes keep 54.6 mV over
+is a quarter, and the least gain is 66.2 dB at ss. At the crossing the NMOS cascodes keep 54.8 mV over
 Vdsat at the negative peak, and the gain at the peaks falls to 61.9 dB against the 64 dB stretch.
 
 Drawn blocks
@@ -447,7 +457,7 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
      - ss, fast mode
      - loop, CI run
    * - NMOS cascode room at the negative output peak
-     - 54.6 mV
+     - 54.8 mV
      - ff, 105 C, 1.62 V
      - loop, CI run
    * - largest switch time constant
@@ -508,46 +518,81 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
 
 The predictor puts the mean fs/3 residual of the capacitor mismatch at sigma_u*sqrt(pi/96) of the DC gain,
 with sigma_u = 5.4e-4 for one 8.5 x 8.5 um unit from the kit's MIM matching, which is about 9.8e-5 (-80 dB).
-The noise estimate at ff, where the specification sets no limit, is higher than at tt (doc/crossings.rst).
+The output noise estimate (schematic blocks with the extracted rt_array, rt_ota and rt_sampler) rises with
+temperature, and the specification sets its limit at tt alone:
+
+.. list-table:: Output noise to fs/2, estimate
+   :header-rows: 1
+
+   * - corner
+     - uVrms
+     - run
+   * - tt, 1.8 V, 27 C
+     - 289.2
+     - noise, CI run
+   * - ss, 1.62 V, -40 C
+     - 240.9
+     - noise, ``signoff sim`` on b31010c
+   * - ff, 1.98 V, 105 C
+     - 346.5
+     - noise, ``signoff sim`` on b31010c
+   * - ss, 1.98 V, -40 C, high passives
+     - 234.6
+     - crossings run on 69c80f3
+   * - ff, 1.62 V, 105 C, low passives
+     - 352.7
+     - crossings run on 69c80f3
+   * - ss, 1.62 V, 105 C, high passives
+     - 318.1
+     - crossings run on 69c80f3
+   * - ss, 1.62 V, -40 C, low passives
+     - 259.3
+     - crossings run on 69c80f3
+   * - ff, 1.98 V, 105 C, high passives
+     - 321.5
+     - crossings run on 69c80f3
 
 Crossings
 ---------
 
-This section predates the boosted amplifier and the drawn rt_ota and rt_sampler: its figures are from the
-schematic amplifier of about 50 dB and were not rerun.
+``make -j3 crossings-filter`` and ``make -j3 crossings-short`` ran the filter (full record, both modes) and the
+short benches once at the crossings of the specification's ranges, the filter on commit 31aa405 and the short
+benches on 69c80f3, with the extracted rt_array, rt_ota and rt_sampler and the other blocks as schematics.
+Every row that holds at every corner is met there. The Crossings document has every figure.
 
-``make -j8 crossings`` ran the filter and the short benches once at the crossings of the specification's
-ranges, on the tree of commit 892f258 (schematic, extracted array). That tree still decoded lp from the
-slot register; the crossings were not run again after lp was registered. doc/crossings.rst has every
-figure.
-
-.. list-table:: Filter in fast mode at the crossings, schematic
+.. list-table:: Filter in fast mode at the crossings, extracted blocks
    :header-rows: 1
 
    * - crossing
      - gain at fs/20 (dB)
      - attenuation at fs/3 (dB)
      - THD (dBc)
-   * - ss, -40 C, 1.98 V
-     - -0.603
-     - 77.2
-     - -92.7
-   * - ff, 105 C, 1.62 V
-     - -0.704
-     - 72.5
-     - -65.0
-   * - ss, 105 C, 1.62 V
-     - -0.654
-     - 73.0
-     - -71.4
+     - error against the ideal response (dB)
+   * - ss, -40 C, 1.98 V, high passives
+     - -0.492
+     - 70.0
+     - -84.8
+     - -57.5
+   * - ff, 105 C, 1.62 V, low passives
+     - -0.511
+     - 75.3
+     - -79.3
+     - -61.1
+   * - ss, 105 C, 1.62 V, high passives
+     - -0.493
+     - 67.9
+     - -86.4
+     - -58.0
    * - ss, -40 C, 1.62 V, low passives
-     - -0.639
-     - 75.2
-     - -83.1
+     - -0.501
+     - 75.7
+     - -94.9
+     - -68.2
    * - ff, 105 C, 1.98 V, high passives
-     - -0.634
-     - 74.5
-     - -83.0
+     - -0.491
+     - 67.9
+     - -89.4
+     - -56.3
 
 Plots
 -----

@@ -1254,3 +1254,47 @@ other blocks.
   added. Lowering the hot-corner noise is a design step of its own.
 - The open-loop gain stretch rows (70 and 64 dB) are missed at ff, 105 C, 1.62 V (67.6 and 61.9 dB), as in
   CI, and gate nothing.
+
+Short record offset in the mismatch samples
+-------------------------------------------
+
+In the CI run of e944a7b the mismatch samples, now on the short record, read their fs/3 fold to DC at -63.0 to
+-82.1 dBc, where the full records of the CI run of e0b9acc read -87.6 to -105.0 dBc over the same samples.
+The DC fold is the stopband's mean less the offset, and the short record takes the offset from its six-output
+fit. Over 108 degrees of the fs/20 cycle the offset and the cosine term are nearly alike, so the hold pairs'
+own offsets, which leave residuals of 10 to 30 uV on the fit in samples 4 and 6, move the fitted offset by
+about 0.25 to 0.3 mV (sample 4: 9.903 mV fitted, 10.154 mV stopband mean). The gain moves by far less
+(-0.493 to -0.503 dB over the samples), and the fs/6 fold and the attenuation do not use the offset. The
+fix is an offset reference that spans whole rotations of the six pairs, for example twelve fitted outputs,
+which costs six frames a run. It is not taken yet and stands in ``signoff/pending``, and the datasheet gives
+the DC fold of the short record with this caveat.
+
+CI budget
+---------
+
+The fresh-clone CI run of e944a7b (``bash .ci/run`` with an empty HOME and CI=true under ``/usr/bin/time``,
+8 cores) ended with exit 0 and every configuration at SIGNOFF PASS in 30 min 30 s and 156.5 CPU minutes
+(9,387 s of user and system time), against 30 minutes and 150 CPU minutes. The cuts taken for it were the
+short record at reltol 1e-3 on eleven filter runs, the loop bench's operating points and the model and
+phases benches' repeated work (each above). The run logs give:
+
+================================================  ======  ====================  =====================
+bench                                             runs    each                  together
+================================================  ======  ====================  =====================
+filter, full record (tt, ss, ff, hot crossing)    4       827 to 948 s          59.3 min
+filter, short record (lp and mismatch samples)    11      149 to 195 s          31.1 min
+loop                                              7       83 to 269 s           16.3 min
+phases                                            3       236 to 280 s          12.8 min
+model, two processes a run                        3       364 to 386 s (wall)   18.8 min (wall)
+noise, startup, switch, logic, flow               9       1 to 127 s            4.0 min
+faults                                            4       3 to 315 s (wall)     316 s (wall)
+================================================  ======  ====================  =====================
+
+Deck times are ngspice's elapsed time, about the CPU time with every core busy. The four full-record filter
+runs are 38% of the CPU, each 827 to 948 s with eight runs sharing the cores against 704 s of CPU with fewer.
+The wall time is set by the hot-crossing filter run, which signoff queued after every run of the locked rows
+and after the loop, noise, startup and logic runs, so it started 11 min 30 s in and ended 25 min 15 s in,
+and by the faults that ran after it for 5 min 15 s. Both aims are missed by 2 to 4%, and the miss stands in
+``signoff/pending``. The next levers, in order of their share: the model bench's 14-frame transistor record
+(reltol 1e-4), the clocked amplifier copy that the noise and model decks keep powered after its transient,
+and the phases bench's six frames.
