@@ -1227,9 +1227,9 @@ A first slip, the integrator's three switched mirror units gated by lp instead o
 fe8e804 (crossover 6.933 MHz, settling share 0.0316, transistors -0.501 dB). That is only 0.035 dB outside
 the window, so it was not taken.
 
-We did not get signoff's own verdict on the fault. ``signoff run signoff/rotatingtap.toml --only faults -j
-1`` made the loop fault's runs at its six corner and mode points and then began a clean run of every row,
-the filter runs among them, before it reached this fault, so we stopped it there.
+While this was built, ``signoff run signoff/rotatingtap.toml --only faults -j 1`` was stopped before it
+reached this fault, since it began a clean run of every row. The CI run of e944a7b then reported the fault
+caught by spec:model_gain at -3.159073 dB at tt, in a 315 s rerun of the model bench.
 
 Crossings on the drawn amplifier
 --------------------------------
