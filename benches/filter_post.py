@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from rotatingtap.fir import fir_error_db  # noqa: E402
 from rotatingtap.record import (COLUMNS, RecordError, find_frames, mean_power, read_record,  # noqa: E402
                                 require_frames)
-from rotatingtap.spectrum import amplitude, fitted_tone, folding_dbc, gain_db, thd_db  # noqa: E402
+from rotatingtap.spectrum import amplitude, fitted_tone, folding_dbc, gain_db, thd_db, tone_gain_db  # noqa: E402
 
 # RECORD LAYOUTS
 # Record 0 carries one whole cycle at fs/20 and two at fs/3. Record 1 keeps the six fill frames, fits the
@@ -51,7 +51,7 @@ def _setting(name, default=None):
         raise PostError(f"{name} = {value!r} is not a number") from error
 
 
-def _record_length(record, expected):
+def _record_ran(record, expected):
     """The record that the deck ran, from its own column, checked against the one the run asked for."""
     flags = np.unique(record["record"])
     if len(flags) != 1 or flags[0] not in LAYOUTS:
@@ -65,7 +65,7 @@ def _record_length(record, expected):
 
 def measure(folder, vdd, lp, expected_record):
     record = read_record(Path(folder) / "filter.dat", COLUMNS + ("record",))
-    layout = LAYOUTS[_record_length(record, expected_record)]
+    layout = LAYOUTS[_record_ran(record, expected_record)]
     frames = find_frames(record)
     if len(frames) != layout.frames:
         raise PostError(f"{len(frames)} frames in a record {expected_record} run, which gives "
@@ -90,20 +90,21 @@ def measure(folder, vdd, lp, expected_record):
 
     # FS/20 REFERENCE
     if layout.fitted:
-        amplitude_in, _ = fitted_tone(x[passband - 1], PASSBAND_CYCLES_PER_FRAME)
-        amplitude_out, offset = fitted_tone(y[passband], PASSBAND_CYCLES_PER_FRAME)
-        if not amplitude_in > 0:
-            raise PostError("gain_db: the input tone is zero")
-        reference_gain_db = 20 * np.log10(amplitude_out / amplitude_in)
+        _, offset = fitted_tone(y[passband], PASSBAND_CYCLES_PER_FRAME)
+
+        def passband_gain():
+            return tone_gain_db(x, y, passband, PASSBAND_CYCLES_PER_FRAME)
     else:
         offset = float(np.mean(y[passband]))
-        reference_gain_db = gain_db(x[passband - 1], y[passband], PASSBAND_BIN)
+
+        def passband_gain():
+            return gain_db(x[passband - 1], y[passband], PASSBAND_BIN)
 
     def folding():
         return folding_dbc(y[stopband], offset, amplitude(x[stopband - 1], STOPBAND_BIN))
 
     measures = {
-        "gain_db": lambda: reference_gain_db,
+        "gain_db": passband_gain,
         "thd_db": lambda: thd_db(y[passband], PASSBAND_BIN),
         "atten_db": lambda: (figures["gain_db"]
                              - gain_db(x[stopband - 1], y[stopband], STOPBAND_BIN)),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rotatingtap.spectrum import fitted_tone
+from rotatingtap.spectrum import fitted_tone, tone_gain_db  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL_SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "rtl" / "rt_filter_model.sv",
@@ -29,17 +29,6 @@ class ModelError(RuntimeError):
 def fit_tone(values, cycles_per_sample):
     """Amplitude of a tone of known frequency, by least squares with an offset, over any number of cycles."""
     return fitted_tone(values, cycles_per_sample)[0]
-
-
-def tone_gain_db(x, y, frames, cycles_per_sample):
-    """Output over input tone amplitude, the output of frame n against the input sampled one frame earlier."""
-    frames = np.asarray(frames)
-    if frames.min() < 1:
-        raise ValueError("the first fitted output needs an input sample before it")
-    amplitude_in = fit_tone(np.asarray(x)[frames - 1], cycles_per_sample)
-    if amplitude_in <= 0:
-        raise ValueError("the input tone has no amplitude")
-    return 20 * math.log10(fit_tone(np.asarray(y)[frames], cycles_per_sample) / amplitude_in)
 
 
 # BLOCK FIGURES

@@ -39,6 +39,18 @@ def fitted_tone(samples, cycles_per_sample):
     return float(np.hypot(cosine, sine)), float(offset)
 
 
+def tone_gain_db(x, y, frames, cycles_per_sample):
+    """Output over input tone amplitude, the output of frame n against the input sampled one frame earlier."""
+    frames = np.asarray(frames)
+    if frames.min() < 1:
+        raise ValueError("the first fitted output needs an input sample before it")
+    amplitude_in, _ = fitted_tone(np.asarray(x)[frames - 1], cycles_per_sample)
+    if amplitude_in <= 0:
+        raise ValueError("the input tone has no amplitude")
+    amplitude_out, _ = fitted_tone(np.asarray(y)[frames], cycles_per_sample)
+    return 20 * np.log10(amplitude_out / amplitude_in)
+
+
 def _ratio_db(numerator, denominator, what):
     if not denominator > 0:
         raise ValueError(f"the {what} is zero")
