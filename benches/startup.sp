@@ -1,16 +1,17 @@
-rotatingtap bias start-up from 0 V supply ramps
+rotatingtap bias start-up from supply ramps and from the dead core
 
 .param lp=0
 .param ramp=10u
+.param on=0
 .options reltol=1e-4
 .include ../cells/rt_bias.spice
 .include ../cells/rt_ota.spice
 
 * SUPPLY AND MODE
-* The DC values serve the operating points. The transients run uic from the ramp.
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* The DC values serve the operating points. The transients start with the supply at zero, or at vdd when on=1.
+vsupply vdd 0 dc {vdd} pwl(0 {on*vdd} {ramp} {vdd})
 vbias_supply vdd bias_vdd 0
-vmode mode 0 dc {lp*vdd} pwl(0 0 {ramp} {lp*vdd})
+vmode mode 0 dc {lp*vdd} pwl(0 {on*lp*vdd} {ramp} {lp*vdd})
 rmode mode lp_in 1k
 
 * BIAS
@@ -32,6 +33,12 @@ cintegrator_outn integrator_outn 0 1.5p
 * and cannot move it. This is therefore the point without the branch, and dc_share shows its share there.
 .nodeset v(xbias.nb)=0.6 v(xbias.pb)={vdd-1.1} v(xbias.start)=0
 
+* INITIAL STATE
+* Each transient starts from its own operating point with these nodes held, never uic: a uic run starts
+* from the nodesets above, with the core already running. The ramps start from zero. With on=1 the
+* supply is up and the core carries no current, so the sense chain alone must find the dead core.
+.ic v(xbias.nb)=0 v(xbias.pb)={on*vdd} v(xbias.start)=0
+
 .control
 op
 let src = v(xbias.src)
@@ -45,32 +52,56 @@ echo "dc_share = $&share"
 echo "ibias_ua = $&ibias"
 echo "vcm_mv = $&vcmmv"
 
-* RAMPS
+* RAMPS AND THE DEAD CORE
 * The reference current is read as the drop on the core resistor, and the start-up branch as the
-* drop on its equal return resistor. A ramp passes only if it settles within 5% of the running
-* point with the branch under 1% of the reference.
+* drop on its equal return resistor. A case passes only if it starts from its own initial state,
+* settles within 5% of the running point and leaves the branch under 1% of the reference.
 set pass = 1
-foreach case 1 2 3
+foreach case 1 2 3 4
   if $case = 1
     alterparam ramp=100n
+    alterparam on=0
     set tag = "100ns"
     set stop = 40u
     set step = 5n
   end
   if $case = 2
     alterparam ramp=10u
+    alterparam on=0
     set tag = "10us"
     set stop = 60u
     set step = 20n
   end
   if $case = 3
     alterparam ramp=1m
+    alterparam on=0
     set tag = "1ms"
     set stop = 1.05m
     set step = 1u
   end
+  if $case = 4
+    alterparam ramp=10u
+    alterparam on=1
+    set tag = "dead"
+    set stop = 40u
+    set step = 5n
+  end
   reset
-  tran $step $stop 0 $step uic
+  tran $step $stop 0 $step
+
+  * initial state
+  let pb_start = v(xbias.pb)[0]
+  if $case = 4
+    let pb_start = pb_start - v(vdd)[0]
+  end
+  let off_start = vecmax(abs(v(xbias.nb)[0]) + abs(pb_start) + abs(v(xbias.start)[0]) + abs(v(xbias.src)[0]))
+  let off_start_mv = off_start*1e3
+  echo "initial_offset_{$tag}_mv = $&off_start_mv"
+  if off_start > 1e-3
+    set pass = 0
+  end
+
+  * settling
   let iref = v(xbias.src)
   let last = length(iref) - 1
   let final = iref[last]
