@@ -41,9 +41,11 @@ xmsp1 sense2 nb sense1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.12
 xmsp2 sense3 nb sense2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp3 sense4 nb sense3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp4 start nb sense4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsn start nb startup_return vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ core unit, sinks 2.5 uA once running
+xmsn start nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ core unit, sinks 2.5 uA once running
 xmkick pb start startup_return vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb down while the core is off
-* Sense and kick return through a copy of the core resistor, so v(startup_return)/v(src) is their share of the reference current.
+* The sense sinks straight to vss. On a shared return a strong kick lifted its source until it turned off,
+* and start latched at vdd with the kick on (-40 C, 1.9 V and up).
+* The kick returns through a copy of the core resistor, so v(startup_return)/v(src) is its share of the reference current.
 xrstart0 startup_return startup_mid vss sky130_fd_pr__res_high_po w=1 l=6.9
 xrstart1 startup_mid vss vss sky130_fd_pr__res_high_po w=1 l=6.9
 

@@ -43,6 +43,24 @@ Figures in this section are from the startup bench on the schematic (earlier des
 - The reference current follows temperature over resistance, as a weak-inversion beta multiplier does: 7.0,
   10.0 and 14.4 uA for a 10 uA target at ss, tt and ff. A weak-inversion input pair's gm moves only about
   -10% and +14% across the same corners, so we left it.
+- The start-up latched with its kick on at -40 C and 1.9 V or more. The kick and the sense sink shared one
+  return resistor, so a kick of tens of uA lifted the sense source to 0.30 V, the sense (gate on nb, 0.75 V)
+  turned off and the pull-up chain held start at vdd. The startup bench missed it because its ramps ran uic,
+  which ngspice starts from the operating point's nodesets, so each ramp began with the core running. The
+  bench now starts every transient from its own operating point with nb, pb and start held (zero for the
+  ramps, pb at vdd for the dead core with the supply up). On the old cell, at 1.98 V and -40 C, the 100 ns
+  and 10 us ramps and the dead core settled at 109 to 114 mV on the core resistor against a DC point of 41.7
+  to 42.9 mV, with the kick 2.5 to 2.8 times the reference, at tt, ss and ff. The sense now sinks straight
+  to vss and the kick alone returns through the resistor copy, which still reads its share. At 1.98 V and
+  -40 C the 10 us ramp settles in 8.80, 9.01 and 8.62 us at tt, ss and ff with the kick under 1e-5 of the
+  reference, and the reference current and mirror outputs at the sign-off corners are unchanged to the
+  printed digit (10.047 uA at tt). Started from zero, the sign-off corners take 9.45, 10.62 and 8.45 us,
+  where the preloaded ramps had given 7.1, 8.5 and 6.0 us. Row ``bias_startup_cold_high`` keeps the case.
+  A sweep of the bench (tt, ss, ff, ss_low_passives and ff_high_passives, at 1.62, 1.8 and 1.98 V, -40, 27
+  and 105 C, lp 0 and 1, 90 runs of ``signoff sim crossings/rotatingtap_crossings.toml startup``) settled
+  every ramp and the dead core within 0.005% of the DC point with the kick under 3e-5 of the reference, and
+  gave 8.45 to 10.72 us. Ramps of 1 us and 100 us, run from copies of the deck at 1.98 V and -40 C, also
+  settle at tt, ss and ff.
 
 Sequencer build
 ---------------

@@ -60,8 +60,8 @@ First review
      - A start-up that never turns off, or one that fails on a slow ramp, passes a figure that only asks the
        current to stop moving.
      - medium
-     - startup_us is printed only if every ramp (100 ns, 10 us, 1 ms) settles within 5% of the running
-       point with the start-up branch under 1% of the reference.
+     - startup_us is printed only if every ramp (100 ns, 10 us, 1 ms) and the dead core with the supply up
+       settle within 5% of the running point with the start-up branch under 1% of the reference.
      - Row ``bias_startup`` and the planted fault ``startup_never_trips``, in CI.
    * - R7
      - With no enable for the slot 5 phi1 buffer reset, the buffer runs open loop every frame.
@@ -116,7 +116,7 @@ Second review
        only the 10 us ramp had a limit.
      - medium
      - startup_us is withheld unless all three ramps settle to the running point with the start-up branch
-       off; its value is still the 10 us ramp's. The start-up senses the zero-current state at DC.
+       off; its value is the 10 us ramp's. The start-up senses the zero-current state at DC.
      - Row ``bias_startup``, in CI.
 
 Review of the first landing
@@ -294,3 +294,19 @@ fresh clone.
      - Noise at every corner and crossing printed in the crossings table and the datasheet. A design step
        needs its own work.
      - Crossings run, and noise bench runs at ss and ff outside CI, in the datasheet.
+
+Start-up at the cold high-supply crossing
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - At -40 C and 1.9 V or more rt_bias latched with its kick on, and uic ramps from the nodesets hid it.
+     - The sense sinks to vss. Every transient starts from its own operating point.
+     - Row ``bias_startup_cold_high``, in CI.
