@@ -83,45 +83,45 @@ Results
      - project limit
    * - filter
      - ``filter.atten_db`` (dB), lp = 0
-     - 70.0199
+     - 70.0029
      - 75.2935
-     - 67.8778
-     - 75.6651
-     - 67.8801
+     - 67.8782
+     - 75.6748
+     - 67.88
      - at least 40; stretch at least 50 (typical)
      - none
    * - filter
      - ``filter.atten_db`` (dB), lp = 1
-     - 74.8751
-     - 82.9151
-     - 71.598
-     - 82.6992
-     - 73.7265
+     - 74.8676
+     - 82.9201
+     - 71.6394
+     - 82.8005
+     - 73.7263
      - at least 40
      - none
    * - filter
      - ``filter.fir_error_db`` (dB), lp = 0
      - -57.5331
      - -61.0572
-     - -58.0173
-     - -68.2246
-     - -56.3348
+     - -58.0169
+     - -68.2347
+     - -56.3363
      - at most -30
      - at most -40
    * - filter
      - ``filter.gain_db`` (dB), lp = 0
      - -0.492183
      - -0.510545
-     - -0.493313
-     - -0.501143
-     - -0.490525
+     - -0.493312
+     - -0.501146
+     - -0.490527
      - -0.75 to -0.25
      - -0.6 to -0.4
    * - filter
      - ``filter.power_mw`` (mW), lp = 0
      - 0.795209
      - 1.2092
-     - 0.88613
+     - 0.886129
      - 0.79807
      - 1.17791
      - at most 4 (typical)
@@ -137,11 +137,11 @@ Results
      - none
    * - filter
      - ``filter.thd_db`` (dBc), lp = 0
-     - -84.8194
-     - -79.3315
-     - -86.4223
-     - -94.8763
-     - -89.4138
+     - -84.7652
+     - -79.3311
+     - -86.4352
+     - -95.0495
+     - -89.4301
      - at most -60; stretch at most -70
      - at most -60; stretch at most -70
    * - loop
@@ -200,11 +200,11 @@ Results
      - none
    * - loop
      - ``loop.cascode_room_mv`` (mV)
-     - 289.926
+     - 289.925
      - 54.8039
      - 72.0093
      - 158.249
-     - 202.581
+     - 202.58
      - none
      - at least 50
    * - loop
@@ -317,13 +317,13 @@ Results
      - at least 0.5
    * - startup
      - ``startup.startup_us`` (us)
-     - 7.29798
-     - 7.24689
-     - 7.21579
+     - 9.00983
+     - 9.83577
+     - 10.5915
+     - 10.6349
      - 8.47234
-     - 5.90915
      - at most 20
-     - none
+     - at most 20
    * - switch
      - ``switch.tau_ns`` (ns)
      - 0.492813
@@ -348,42 +348,42 @@ Results
      - project limit
    * - filter
      - ``filter.atten_db`` (dB), lp = 0
-     - 75.3102
-     - 75.2899
-     - 67.9266
-     - 67.8393
+     - 75.3104
+     - 75.2946
+     - 67.9161
+     - 67.8361
      - at least 40; stretch at least 50 (typical)
      - none
    * - filter
      - ``filter.fir_error_db`` (dB), lp = 0
-     - -61.1589
+     - -61.1583
      - -60.9441
-     - -58.0369
-     - -57.976
+     - -58.0368
+     - -57.973
      - at most -30
      - at most -40
    * - filter
      - ``filter.gain_db`` (dB), lp = 0
-     - -0.510464
+     - -0.510465
      - -0.510636
-     - -0.493301
-     - -0.493312
+     - -0.493302
+     - -0.493308
      - -0.75 to -0.25
      - -0.6 to -0.4
    * - filter
      - ``filter.power_mw`` (mW), lp = 0
      - 1.20892
      - 1.2095
-     - 0.885849
-     - 0.886401
+     - 0.885848
+     - 0.886402
      - at most 4 (typical)
      - none
    * - filter
      - ``filter.thd_db`` (dBc), lp = 0
-     - -79.3207
-     - -79.2804
-     - -86.1054
-     - -86.9627
+     - -79.3219
+     - -79.2806
+     - -86.0857
+     - -86.9446
      - at most -60; stretch at most -70
      - at most -60; stretch at most -70
 

@@ -440,8 +440,12 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
      - 289.2 uVrms
      - tt
      - noise, CI run
-   * - bias start-up from a 10 us ramp
-     - 8.5 us
+   * - bias start-up from a 10 us ramp, from zero
+     - 10.6 us
+     - ss
+     - startup, CI run
+   * - bias start-up from a 10 us ramp, -40 C and 1.98 V
+     - 9.0 us
      - ss
      - startup, CI run
    * - buffer phase margin, differential and common mode
@@ -538,27 +542,27 @@ temperature, and the specification sets its limit at tt alone:
      - noise, ``signoff sim`` on b31010c
    * - ss, 1.98 V, -40 C, high passives
      - 234.6
-     - crossings run on 69c80f3
+     - crossings run on 404fdf5
    * - ff, 1.62 V, 105 C, low passives
      - 352.7
-     - crossings run on 69c80f3
+     - crossings run on 404fdf5
    * - ss, 1.62 V, 105 C, high passives
      - 318.1
-     - crossings run on 69c80f3
+     - crossings run on 404fdf5
    * - ss, 1.62 V, -40 C, low passives
      - 259.3
-     - crossings run on 69c80f3
+     - crossings run on 404fdf5
    * - ff, 1.98 V, 105 C, high passives
      - 321.5
-     - crossings run on 69c80f3
+     - crossings run on 404fdf5
 
 Crossings
 ---------
 
-``make -j3 crossings-filter`` and ``make -j3 crossings-short`` ran the filter (full record, both modes) and the
-short benches once at the crossings of the specification's ranges, the filter on commit 31aa405 and the short
-benches on 69c80f3, with the extracted rt_array, rt_ota and rt_sampler and the other blocks as schematics.
-Every row that holds at every corner is met there. The Crossings document has every figure.
+``make -j7 crossings`` ran the filter (full record, both modes) and the short benches once at the crossings
+of the specification's ranges, on commit 404fdf5, with the extracted rt_array, rt_ota and rt_sampler and the
+other blocks as schematics. Every row that holds at every corner is met there, the bias start-up included
+(8.5 to 10.6 us). The Crossings document has every figure.
 
 .. list-table:: Filter in fast mode at the crossings, extracted blocks
    :header-rows: 1
@@ -586,7 +590,7 @@ Every row that holds at every corner is met there. The Crossings document has ev
    * - ss, -40 C, 1.62 V, low passives
      - -0.501
      - 75.7
-     - -94.9
+     - -95.0
      - -68.2
    * - ff, 105 C, 1.98 V, high passives
      - -0.491

@@ -503,8 +503,9 @@ Crossings
 ---------
 
 Every bench ran once at the five crossings with ``make -j8 crossings`` on the redrawn array, and
-doc/crossings.rst holds every figure. Every row that holds at every corner is met there, the filter
-included. The least THD at fs/20 is -65.0 dBc at ff, 105 C, 1.62 V in fast mode (-65.0 and -65.1 dBc with
+doc/crossings.rst held every figure. Every row that holds at every corner was met there, the filter
+included, but the start-up ramps of that bench began with the core running (Bias), so the latch at 1.98 V
+and -40 C went unseen. The least THD at fs/20 is -65.0 dBc at ff, 105 C, 1.62 V in fast mode (-65.0 and -65.1 dBc with
 the input common mode 50 mV under and over vcm), where the gain is -0.704 dB and fir_error -32.8 dB. In
 low-power mode the same point reads -78.5 dBc. The ss, 105 C, 1.62 V point reads -71.4 dBc.
 
@@ -844,7 +845,8 @@ array.
   common-mode loop held open.
 - Crossings. ``make -j8 crossings`` ran every short bench and the filter in both modes at the five crossings,
   and at both ends of the input common mode at the two hot low-supply points, on the redrawn array
-  (doc/crossings.rst). Every row that holds at every corner is met there. The least THD is -65.0 dBc at ff,
+  (doc/crossings.rst). Every row that holds at every corner was met there, with start-up ramps that began
+  with the core running (Bias). The least THD is -65.0 dBc at ff,
   105 C, 1.62 V in fast mode, where the gain is -0.704 dB.
 - Noise. The noise bench reads the tap and Cf capacitances and the Cf-top parasitic of the array in its own
   netlist by an .ac measurement. With the extracted array at tt it gives 270.99 uVrms in the CI run of 892f258 (the Cf-top parasitic is
@@ -1260,7 +1262,8 @@ commits the filter deck changed only in the short record's tolerance, which reco
 changed. The figures come from the extractions of rt_array, rt_ota and rt_sampler and the schematics of the
 other blocks.
 
-- Every row that holds at every corner is met at every crossing. The least margins are THD at -79.3 dBc and
+- Every row that holds at every corner was met at every crossing, with start-up ramps that began with the
+  core running (Bias). The least margins are THD at -79.3 dBc and
   the cascode room at 54.8 mV, both at ff, 105 C, 1.62 V, and fir_error at -56.3 dB at ff, 105 C, 1.98 V.
 - The fast-mode filter with the input common mode 50 mV off at either end keeps its gain within 0.001 dB and
   its THD within 0.6 dB of the centred input at both hot low-supply crossings.
@@ -1316,3 +1319,17 @@ and by the faults that ran after it for 5 min 15 s. Both aims are missed by 2 to
 ``signoff/pending``. The next levers, in order of their share: the model bench's 14-frame transistor record
 (reltol 1e-4), the clocked amplifier copy that the noise and model decks keep powered after its transient,
 and the phases bench's six frames.
+
+Crossings after the start-up fix
+--------------------------------
+
+``make -j7 crossings`` ran again on commit 404fdf5, in a clone of its own: the five short-bench runs and the
+fourteen full-record filter runs, 35 min of wall time and 13,206 s of user and system time on 8 cores.
+doc/crossings.rst is written from it. The startup bench, now started from zero, gives 9.01 us at ss, -40 C,
+1.98 V, 9.84 at ff, 105 C, 1.62 V, 10.59 at ss, 105 C, 1.62 V, 10.63 at ss, -40 C, 1.62 V with low passives
+and 8.47 at ff, 105 C, 1.98 V with high passives. Every row that holds at every corner is met at every
+crossing. The other figures moved by at most 0.17 dB in THD (-95.05 against -94.88 dBc at ss, -40 C,
+1.62 V, low passives) and 0.1 dB in fs/3 attenuation, and the noise estimate and loop figures repeat to the
+printed digit. The runs that ended with exit status 1 did so on rows that bind at tt alone (noise, and the
+power rows, which the crossing runs take at lp = 0) and on the open-loop gain stretch rows at ff, 105 C,
+1.62 V.

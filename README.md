@@ -222,9 +222,9 @@ everything that failed stands in `signoff/pending`, with its reason.
   stands in `signoff/pending`. Levers not yet taken: the model bench's transistor record (a 14-frame filter
   run at reltol 1e-4), the clocked amplifier copy that the noise and model decks keep powered after its
   transient (the loop bench switches its copy off), and a one-frame phases run.
-- Crossings. `make crossings` ran on the boosted, drawn amplifier (filter runs on 31aa405, short benches on
-  69c80f3, three at a time) and doc/crossings.rst is written from it. Every row that holds at every corner is
-  met at every crossing. The output noise estimate is over the typical corner's 300 uVrms at three hot
+- Crossings. `make -j7 crossings` ran on 404fdf5, after the bias start-up fix, and doc/crossings.rst is
+  written from it. Every row that holds at every corner is met at every crossing, the start-up in 8.5 to
+  10.6 us. The output noise estimate is over the typical corner's 300 uVrms at three hot
   crossings (up to 352.7 uVrms at ff, 105 C, 1.62 V) and at ff (346.5 uVrms), where the specification sets no
   limit. The datasheet lists it at every corner and crossing.
 - Short record. The filter bench's `record=1` runs 22 frames instead of 38 and gives the fs/20 gain (fitted to
