@@ -15,7 +15,8 @@ Each figure says where it comes from:
 - model: rt_filter_model, the real-number SystemVerilog model in Icarus, with the block figures of a corner.
 
 Unless a table names another run, its figures are from ``bash .ci/run`` in a fresh clone of commit
-e944a7b beside the shared folder, with an empty HOME.
+e944a7b beside the shared folder, with an empty HOME. The bias start-up figures are from the same command on
+commit c903a01, after the start-up fix.
 
 Operation
 ---------
@@ -443,11 +444,11 @@ ran the model bench at tt and then swept 65 coherent frequencies from DC to fs/2
    * - bias start-up from a 10 us ramp, from zero
      - 10.6 us
      - ss
-     - startup, CI run
+     - startup, CI run of c903a01
    * - bias start-up from a 10 us ramp, -40 C and 1.98 V
      - 9.0 us
      - ss
-     - startup, CI run
+     - startup, CI run of c903a01
    * - buffer phase margin, differential and common mode
      - 79.6 and 70.4 deg
      - ss and tt, fast mode

@@ -1320,6 +1320,12 @@ and by the faults that ran after it for 5 min 15 s. Both aims are missed by 2 to
 (reltol 1e-4), the clocked amplifier copy that the noise and model decks keep powered after its transient,
 and the phases bench's six frames.
 
+The fresh-clone CI run of c903a01, with the startup bench's fourth case and its three runs at -40 C and
+1.98 V added, took 24 min 23 s and 130.8 CPU minutes (7,850 s) on 8 cores, exit 0, every configuration at
+SIGNOFF PASS. Its tt fast-mode filter run took 692 s of analysis time against 948 s in the run of e944a7b,
+27% less on the same deck but for the rt_bias change, so the aims are met here by the machine's speed rather
+than by a cut.
+
 Crossings after the start-up fix
 --------------------------------
 

@@ -32,9 +32,9 @@ loads, so signoff labels the filter rows "on the schematic". The model rows comp
 real-number model in Icarus with the block figures of each corner, against the transistors, and the flow rows
 come from the routed sequencer with its extracted parasitics.
 
-The tables are as printed by the CI run of e944a7b (`bash .ci/run` in a fresh clone beside the shared folder,
+The tables are as printed by the CI run of c903a01 (`bash .ci/run` in a fresh clone beside the shared folder,
 with an empty HOME). Each configuration ended SIGNOFF PASS, with every planted fault caught: the filter
-configuration in 1482 s of rows and 316 s of faults, and the three drawn blocks beside it. The lp rows and
+configuration in 1129 s of rows and 303 s of faults, and the three drawn blocks beside it. The lp rows and
 the mismatch row run the filter bench's short record (`record=1` under Where). The two stretch rows of
 open-loop gain at the fast hot low-supply crossing are missed (67.6 against 70 dB, 61.9 against 64 dB), and
 stretch rows gate nothing.
@@ -44,39 +44,40 @@ signoff/rotatingtap.toml:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain at fs/20, fast mode, transistors | at least -0.75, at most -0.25 | -0.48511 | dB | ss | -0.50523 | -0.48511 | met on the schematic |
-| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 66.809 | dB | ss | 66.809 | 77.886 | met on the schematic |
+| Attenuation at fs/3 relative to the fs/20 gain, fast mode, extracted array | at least 40 | 66.809 | dB | ss | 66.809 | 77.876 | met on the schematic |
 | Attenuation at fs/3 relative to the fs/20 gain, low-power mode, extracted array | at least 40 | 71.398 | dB | ss lp=1 record=1 | 71.398 | 85.499 | met on the schematic |
 | Attenuation at fs/3, worst fixed-seed mismatch sample, typical | at least 34 | 65.974 | dB | tt record=1 sample 2 | 65.974 | 81.815 | met on the schematic |
-| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -81.459 | dBc | ss | -107.55 | -81.459 | met on the schematic |
+| THD at fs/20, 0.8 Vppd, fast mode, transistors | at most -60 | -81.49 | dBc | ss | -107.4 | -81.49 | met on the schematic |
 | Output noise to fs/2, estimated from .noise plus sampled kT/C terms | at most 300 | 289.22 | uVrms | tt | 289.22 | 289.22 | met on the schematic |
 | Supply power, fast mode (1 MS/s) | at most 4 | 0.97102 | mW | tt | 0.97102 | 0.97102 | met on the schematic |
 | Supply power, low-power mode (250 kS/s) | at most 1.1 | 0.30052 | mW | tt lp=1 record=1 | 0.30052 | 0.30052 | met on the schematic |
-| Stretch: attenuation at fs/3 at typical | at least 50 | 72.147 | dB | tt | 72.147 | 72.147 | met on the schematic (stretch) |
-| Stretch: THD at fs/20 | at most -70 | -81.459 | dBc | ss | -107.55 | -81.459 | met on the schematic (stretch) |
-| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -62.295 | dB | tt | -62.295 | -62.295 | met on the schematic |
-| Output samples against the ideal five-tap response, every corner | at most -30 | -53.333 | dB | ss | -69.302 | -53.333 | met on the schematic |
+| Stretch: attenuation at fs/3 at typical | at least 50 | 72.144 | dB | tt | 72.144 | 72.144 | met on the schematic (stretch) |
+| Stretch: THD at fs/20 | at most -70 | -81.49 | dBc | ss | -107.4 | -81.49 | met on the schematic (stretch) |
+| Output samples against the ideal five-tap response of the sampled input, rms error relative to the ideal output | at most -30 | -62.3 | dB | tt | -62.3 | -62.3 | met on the schematic |
+| Output samples against the ideal five-tap response, every corner | at most -30 | -53.334 | dB | ss | -69.302 | -53.334 | met on the schematic |
 | Readout buffer differential loop phase margin, least over its phase configurations | at least 60 | 79.582 | deg | ss lp=0 | 79.582 | 80.704 | met on the schematic |
 | Readout buffer common-mode loop phase margin, least over its phase configurations | at least 45 | 70.354 | deg | tt lp=0 | 70.354 | 77.692 | met on the schematic |
 | Summing integrator differential loop phase margin, least over its phase configurations | at least 60 | 85.019 | deg | ff lp=1 | 85.019 | 85.839 | met on the schematic |
 | Summing integrator common-mode loop phase margin, least over its phase configurations | at least 45 | 80.309 | deg | ss lp=0 | 80.309 | 86.622 | met on the schematic |
-| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 8.5088 | us | ss | 6.0082 | 8.5088 | met on the schematic |
-| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 | 0.021969 | dB | ss | 4.4e-05 | 0.021969 | met on the schematic |
+| Bias start-up from a 10 us supply ramp; no value unless the settled current matches the DC point and the start-up branch is off | at most 20 | 10.618 | us | ss | 8.4452 | 10.618 | met on the schematic |
+| Real-number model against transistors, gain at fs/20, magnitude of the difference | at most 0.15 | 0.021971 | dB | ss | 4.4e-05 | 0.021971 | met on the schematic |
 | Self-checking sequencer bench around the model, mismatched samples | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output samples compared by the self-checking bench | at least 60 | 96 |  | tt | 96 | 96 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed sequencer: DRC, antenna and unrouted violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.224 | ns | tt | 0.224 | 0.224 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2077 | ns | tt | 0.2077 | 0.2077 | met |
-| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -79.332 | dBc | ff temp=105 vdd=1.62 | -79.332 | -79.332 | met on the schematic |
-| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -79.332 | dBc | ff temp=105 vdd=1.62 | -79.332 | -79.332 | met on the schematic (stretch) |
+| THD at fs/20, fast mode, at the fast hot low-supply crossing | at most -60 | -79.331 | dBc | ff temp=105 vdd=1.62 | -79.331 | -79.331 | met on the schematic |
+| Stretch: THD at fs/20 at the fast hot low-supply crossing | at most -70 | -79.331 | dBc | ff temp=105 vdd=1.62 | -79.331 | -79.331 | met on the schematic (stretch) |
 | Gain at fs/20, fast mode, at the fast hot low-supply crossing, centred window | at least -0.6, at most -0.4 | -0.51055 | dB | ff temp=105 vdd=1.62 | -0.51055 | -0.51055 | met on the schematic |
+| Bias start-up from a 10 us supply ramp at -40 C and 1.98 V; no value unless every ramp and the dead core settle at the DC point with the start-up branch off | at most 20 | 9.0098 | us | ss temp=-40 vdd=1.98 | 8.6198 | 9.0098 | met on the schematic |
 | Input pair tail headroom, least of both amplifiers | at least 100 | 395.68 | mV | ss lp=0 | 395.68 | 876.47 | met on the schematic |
 | Largest switch time constant with its plate load, over its signal range | at most 2 | 1.1932 | ns | ss | 0.51738 | 1.1932 | met on the schematic |
 | Least non-overlap gap between any phi1 and any phi2 switch control, at the switch gates, both clock edges | at least 2 | 3.171 | ns | ff | 3.171 | 5.567 | met on the schematic |
 | Least lead of an early phase control falling before its main phase controls, at the switch gates | at least 0.5 | 0.8799 | ns | ff | 0.8799 | 1.61 | met on the schematic |
 | NMOS cascode Vds - Vdsat at the negative output peak, least of both amplifiers, fast hot low-supply crossing | at least 50 | 54.804 | mV | ff temp=105 vdd=1.62 | 54.804 | 54.804 | met on the schematic |
 | Gain at fs/20, fast mode, transistors, centred window | at least -0.6, at most -0.4 | -0.48511 | dB | ss | -0.50523 | -0.48511 | met on the schematic |
-| Output samples against the ideal five-tap response, every corner, with margin | at most -40 | -53.333 | dB | ss | -69.302 | -53.333 | met on the schematic |
+| Output samples against the ideal five-tap response, every corner, with margin | at most -40 | -53.334 | dB | ss | -69.302 | -53.334 | met on the schematic |
 | Amplifier open-loop gain at zero output, least of the buffer's reads and the integrator's dumps | at least 66 | 70.961 | dB | ff lp=0 | 70.961 | 72.69 | met on the schematic |
 | Amplifier open-loop gain at the 0.4 V differential output peaks, least of the reads and dumps | at least 60 | 69.517 | dB | ff lp=0 | 69.517 | 72.013 | met on the schematic |
 | Amplifier open-loop gain at zero output, fast hot low-supply crossing | at least 66 | 67.616 | dB | ff temp=105 vdd=1.62 | 67.616 | 67.616 | met on the schematic |
@@ -192,36 +193,33 @@ everything that failed stands in `signoff/pending`, with its reason.
   The loop bench finds each amplifier's CMFB control voltage by a search of operating points and prints the
   open-loop gain at zero output and at the 0.4 V differential peaks in every read and dump.
 - One run while designing: `make filter-tt`, or `signoff sim signoff/rotatingtap.toml BENCH --corner tt`.
-- CI time and CPU: the CI run of e944a7b took 30 min 30 s and 156.5 CPU minutes (9,387 s of user and
-  system time under `/usr/bin/time`, exit 0) on 8 cores (`nproc` 8), just over the 30 minutes and the
-  150 CPU minutes that the project aims at. The tt fast-mode filter run, the yardstick of a machine's speed,
-  took 948 s there with eight runs sharing the cores (704 s of user and system time when four filter runs
-  shared the machine with five others, design notes, Short filter record). Each bench's time, from the run
-  logs (ngspice's elapsed time for a deck, which is about its CPU time with the cores full; the command
-  benches' span from their folders):
+- CI time and CPU: the CI run of c903a01 took 24 min 23 s and 130.8 CPU minutes (7,850 s of user and
+  system time under `/usr/bin/time`, exit 0) on 8 cores (`nproc` 8), inside the 30 minutes and the 150 CPU
+  minutes that the project aims at. The tt fast-mode filter run, the yardstick of a machine's speed, took
+  692 s there with eight runs sharing the cores, against 948 s in the CI run of e944a7b, which took 30 min
+  30 s and 156.5 CPU minutes, also on 8 cores, with the same benches but for the startup bench. The margin
+  therefore depends on the machine's speed. Each bench's time, from the run logs (ngspice's analysis time for
+  a deck, which is about its CPU time with the cores full; the command benches' and the startup bench's span
+  from their folders):
 
   | bench | runs | each | together |
   |---|---|---|---|
-  | filter, full record (tt, ss, ff, hot crossing) | 4 | 827 to 948 s | 59.3 min |
-  | filter, short record (lp, mismatch samples) | 11 | 149 to 195 s | 31.1 min |
-  | loop | 7 | 83 to 269 s | 16.3 min |
-  | phases | 3 | 236 to 280 s | 12.8 min |
-  | model (two processes a run) | 3 | 364 to 386 s of wall time | about 19 min of wall time |
-  | noise, startup, switch, logic, flow | 9 | 1 to 127 s | about 4 min |
-  | faults (model, loop, startup and logic reruns) | 4 | 3 to 315 s of wall time | 316 s of wall time |
-  | rt_array, rt_ota, rt_sampler configurations | 3 | 17 to 56 s | under 2 min |
+  | filter, full record (tt, ss, ff, hot crossing) | 4 | 621 to 744 s | 45.3 min |
+  | filter, short record (lp, mismatch samples) | 11 | 113 to 142 s | 23.6 min |
+  | loop | 7 | 68 to 203 s | 13.4 min |
+  | phases | 3 | 213 to 238 s | 11.2 min |
+  | model (two processes a run) | 3 | 290 to 314 s of wall time | about 15 min of wall time |
+  | startup (sign-off corners, and -40 C at 1.98 V) | 6 | 26 to 37 s | 3.3 min |
+  | noise, switch, logic, flow | 6 | 1 to 119 s | about 3 min |
+  | faults (model, loop, startup and logic reruns) | 4 | 303 s of wall time | 303 s of wall time |
+  | rt_array, rt_ota, rt_sampler configurations | 3 | under a minute each | under 2 min |
 
-  Both aims are missed by a few percent. The four full-record filter runs are 38% of the CPU. The wall time
-  is set by the hot-crossing filter run, which signoff queues after the locked rows' runs, so it starts
-  11 min 30 s in and ends 25 min 15 s in, and by the faults that follow it (5 min, the model rerun of
-  integrator_mirror_narrow the longest). Three cuts were taken and recorded in the design notes (Short
-  filter record, Loop bench run time, Model and phases bench cost): the short record at reltol 1e-3 on eleven
-  filter runs (a fifth of a full record), the loop bench at 13 to 37% of its CPU, and the model and phases
-  benches without their repeated work. Before them the CI of 7715c2e took 58 min 55 s and 384 CPU minutes on
-  one 8-core machine, and the one of e0b9acc 43 min 25 s and 274 CPU minutes on another. The overrun
-  stands in `signoff/pending`. Levers not yet taken: the model bench's transistor record (a 14-frame filter
-  run at reltol 1e-4), the clocked amplifier copy that the noise and model decks keep powered after its
-  transient (the loop bench switches its copy off), and a one-frame phases run.
+  The four full-record filter runs are a third of the CPU. Three cuts were taken and recorded in the design
+  notes (Short filter record, Loop bench run time, Model and phases bench cost): the short record at reltol
+  1e-3 on eleven filter runs (a fifth of a full record), the loop bench at 13 to 37% of its CPU, and the model
+  and phases benches without their repeated work. Levers not yet taken: the model bench's transistor record
+  (a 14-frame filter run at reltol 1e-4), the clocked amplifier copy that the noise and model decks keep
+  powered after its transient (the loop bench switches its copy off), and a one-frame phases run.
 - Crossings. `make -j7 crossings` ran on 404fdf5, after the bias start-up fix, and doc/crossings.rst is
   written from it. Every row that holds at every corner is met at every crossing, the start-up in 8.5 to
   10.6 us. The output noise estimate is over the typical corner's 300 uVrms at three hot
