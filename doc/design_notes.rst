@@ -1330,12 +1330,14 @@ Crossings after the start-up fix
 --------------------------------
 
 ``make -j7 crossings`` ran again on commit 404fdf5, in a clone of its own: the five short-bench runs and the
-fourteen full-record filter runs, 35 min of wall time and 13,206 s of user and system time on 8 cores.
-doc/crossings.rst is written from it. The startup bench, now started from zero, gives 9.01 us at ss, -40 C,
+fourteen full-record filter runs, 35 min of wall time and 13,206 s of user and system time on 8 cores, with
+the extracted rt_array, rt_ota and rt_sampler and the other blocks as schematics. doc/crossings.rst is
+written from it. The startup bench, now started from zero, gives 9.01 us at ss, -40 C,
 1.98 V, 9.84 at ff, 105 C, 1.62 V, 10.59 at ss, 105 C, 1.62 V, 10.63 at ss, -40 C, 1.62 V with low passives
 and 8.47 at ff, 105 C, 1.98 V with high passives. Every row that holds at every corner is met at every
 crossing. The other figures moved by at most 0.17 dB in THD (-95.05 against -94.88 dBc at ss, -40 C,
-1.62 V, low passives) and 0.1 dB in fs/3 attenuation, and the noise estimate and loop figures repeat to the
-printed digit. The runs that ended with exit status 1 did so on rows that bind at tt alone (noise, and the
+1.62 V, low passives), 0.1 dB in fs/3 attenuation and 0.01 dB in fir_error. The noise estimate repeats to
+the printed digit, and the loop figures move only in their last printed digit (cascode room 289.925 against
+289.926 mV at ss, -40 C, 1.98 V). The runs that ended with exit status 1 did so on rows that bind at tt alone (noise, and the
 power rows, which the crossing runs take at lp = 0) and on the open-loop gain stretch rows at ff, 105 C,
 1.62 V.
